@@ -1,0 +1,42 @@
+* HOMAD bench fixture
+
+.include ../netlist/integrator1.spice
+.include ../netlist/integrator2.spice
+.include ../netlist/quantizer.spice
+.include ../netlist/dwa.spice
+.include ../netlist/homad.spice
+
+.param tclk={speed > 0.5 ? 100n : 400n}
+
+* whole-circuit runs use the simulator's default tolerances; the block benches keep the tighter ones
+.options method=trap reltol=1e-3
+
+* supply ramps from zero and runs start without an operating point, so no latch or floating node has to be resolved
+vvdd vddsrc 0 pwl(0 0 {tramp} {vdd})
+rvdd vddsrc vdd 0.1
+cvdd vdd 0 10n
+
+* bench reference and bias
+vvrefp refpsrc 0 {vrefp}
+rrefp refpsrc vrefp 10
+vvrefn refnsrc 0 {vrefn}
+rrefn refnsrc vrefn 10
+vvcm vcmsrc 0 {vcm}
+rvcm vcmsrc vcm 10
+ibias 0 ibias {ibias}
+ribias ibias 0 10meg
+
+* clock, speed pin and reset
+vclk clksrc 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+rclk clksrc clk 50
+vspeed speedsrc 0 {speed > 0.5 ? vdd : 0}
+rspeed speedsrc speed 1k
+vrstn rstsrc 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
+rrstn rstsrc rst_n 1k
+
+xdut inp inn vrefp vrefn vcm ibias clk speed rst_n dout0 dout1 dout2 vdd 0 homad
+
+* output pins drive the host's input registers
+cdout0 dout0 0 20f
+cdout1 dout1 0 20f
+cdout2 dout2 0 20f

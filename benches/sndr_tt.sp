@@ -1,0 +1,27 @@
+HOMAD SNDR on transistors
+
+.include homad_fixture.spice
+.param tramp=40n trelease={2*tclk}
+
+* -6 dBFS sine, 3 cycles in the 1024 recorded clocks (17 to 1040)
+.param fin={3 / (1024 * tclk)}
+vinp inpsrc 0 sin({vcm} 0.2 {fin})
+rinp inpsrc inp 1k
+vinn innsrc 0 sin({vcm} -0.2 {fin})
+rinn innsrc inn 1k
+
+.save v(clk) v(dout0) v(dout1) v(dout2)
+.tran {tclk/100} {1041.2*tclk} 0 {tclk/50} uic
+
+.control
+* keep the analog time-step control that the XSPICE bridges would otherwise tighten sevenfold
+set xtrtol=7
+run
+set wr_singlescale
+set wr_vecnames
+let clk = v(clk)
+let dout0 = v(dout0)
+let dout1 = v(dout1)
+let dout2 = v(dout2)
+wrdata sndr_tt.txt clk dout0 dout1 dout2
+.endc

@@ -1,0 +1,273 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {OTA bias} -40 -1000 0 0 0.6 0.6 {}
+C {ipin.sym} -500 -900 0 0 {name=p1 lab=IBIAS}
+C {ipin.sym} -500 -860 0 0 {name=p2 lab=SPEED}
+C {opin.sym} -500 -820 0 0 {name=p3 lab=VBP}
+C {opin.sym} -500 -780 0 0 {name=p4 lab=VBPC}
+C {opin.sym} -500 -740 0 0 {name=p5 lab=VBN}
+C {opin.sym} -500 -700 0 0 {name=p6 lab=VBNC}
+C {iopin.sym} -500 -660 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -500 -620 0 0 {name=p8 lab=VSS}
+T {Speed select} -60 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -680 0 0 {name=MIP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -680 0 0 {name=l9 sig_type=std_logic lab=SPEED}
+C {lab_pin.sym} 20 -650 0 1 {name=l10 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 20 -710 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -680 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=MIN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -560 0 0 {name=l13 sig_type=std_logic lab=SPEED}
+C {lab_pin.sym} 20 -590 0 1 {name=l14 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 20 -530 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -560 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {NMOS reference and cascode bias} 300 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 350 -330 0 0 {name=RA
+w=0.5u
+l=10u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 350 -360 0 0 {name=l17 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 350 -300 0 0 {name=l18 sig_type=std_logic lab=VBNC}
+T {isolates the pin from VBNC} 370 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 350 -200 0 0 {name=RN
+w=0.5u
+l=58u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 350 -230 0 0 {name=l19 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 350 -170 0 0 {name=l20 sig_type=std_logic lab=VBN}
+T {10 uA sets VBNC 0.3 V above VBN for the cascode clamps} 370 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MNB1
+l=2u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -100 0 0 {name=l21 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 -130 0 1 {name=l22 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 -70 0 1 {name=l23 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 620 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {one sink unit, 10 uA fast} 540 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MNB2
+l=2u
+w=18u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 -100 0 0 {name=l25 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 920 -130 0 1 {name=l26 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 920 -70 0 1 {name=l27 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {three units more when slow} 840 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 50 0 0 {name=MSN1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 50 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 20 0 1 {name=l30 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 620 80 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 50 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {always on, matches MSN2} 540 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MSN2
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 50 0 0 {name=l33 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 920 20 0 1 {name=l34 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 920 80 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 50 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {PMOS reference and cascode bias} 1200 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -680 0 0 {name=MSP1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1230 -680 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1270 -650 0 1 {name=l38 sig_type=std_logic lab=SP1}
+C {lab_pin.sym} 1270 -710 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1270 -680 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {always on, matches MSP2} 1190 -635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -680 0 0 {name=MSP2
+l=0.13u
+w=12u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1530 -680 0 0 {name=l41 sig_type=std_logic lab=SPEED}
+C {lab_pin.sym} 1570 -650 0 1 {name=l42 sig_type=std_logic lab=SP2}
+C {lab_pin.sym} 1570 -710 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1570 -680 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -530 0 0 {name=MPB1
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1230 -530 0 0 {name=l45 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1270 -500 0 1 {name=l46 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1270 -560 0 1 {name=l47 sig_type=std_logic lab=SP1}
+C {lab_pin.sym} 1270 -530 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {one top-source unit, 10 uA fast} 1190 -485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -530 0 0 {name=MPB2
+l=1u
+w=48u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1530 -530 0 0 {name=l49 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1570 -500 0 1 {name=l50 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1570 -560 0 1 {name=l51 sig_type=std_logic lab=SP2}
+C {lab_pin.sym} 1570 -530 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 1270 -380 0 0 {name=RP
+w=0.5u
+l=46u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1270 -410 0 0 {name=l53 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1270 -350 0 0 {name=l54 sig_type=std_logic lab=VBPC}
+T {10 uA sets VBPC below VBP by the top-source headroom} 1290 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -230 0 0 {name=MNM1
+l=2u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1230 -230 0 0 {name=l55 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1270 -260 0 1 {name=l56 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1270 -200 0 1 {name=l57 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 1270 -230 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {mirror legs switch with the diode, so this branch stays at 10 uA} 1190 -185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -230 0 0 {name=MNM2
+l=2u
+w=18u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1530 -230 0 0 {name=l59 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1570 -260 0 1 {name=l60 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1570 -200 0 1 {name=l61 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 1570 -230 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -80 0 0 {name=MSN3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1230 -80 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1270 -110 0 1 {name=l64 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 1270 -50 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1270 -80 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -80 0 0 {name=MSN4
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1530 -80 0 0 {name=l67 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 1570 -110 0 1 {name=l68 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 1570 -50 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1570 -80 0 1 {name=l70 sig_type=std_logic lab=VSS}
+T {Decoupling} 1900 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -650 0 0 {name=CD1
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1950 -680 0 0 {name=l71 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1950 -620 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2110 -650 0 0 {name=CD2
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2110 -680 0 0 {name=l73 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 2110 -620 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2270 -650 0 0 {name=CD3
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2270 -680 0 0 {name=l75 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2270 -620 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2430 -650 0 0 {name=CD4
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2430 -680 0 0 {name=l77 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2430 -620 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1950 -450 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1950 -480 0 0 {name=l79 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1950 -420 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2070 -450 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2070 -480 0 0 {name=l81 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 2070 -420 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2190 -450 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2190 -480 0 0 {name=l83 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2190 -420 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2310 -450 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2310 -480 0 0 {name=l85 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2310 -420 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2430 -450 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2430 -480 0 0 {name=l87 sig_type=std_logic lab=SPEEDB}
+C {lab_pin.sym} 2430 -420 0 0 {name=l88 sig_type=std_logic lab=VSS}

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed twice before design, by hand calculation and ideal-loop difference equations. Each row
+gives a failing case that was found, its severity, what the design does about it, and the bench or test in this
+repository that covers it. Rows marked *later* name a part that is not built yet; that part is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DAC switch time constant of phase/9 in cascade with the first integrator's loop leaves 0.094 % error at
+       45 ns before slewing, so the fast settling row fails at the slow corners.
+     - serious
+     - DAC and virtual-ground switches sized for a combined time constant under 1 ns at ss_cold and 1.08 V;
+       OTA1 loop time constant target 4.5 ns, design target 35 ns.
+     - int1_step at every corner and speed (rows int1_settle_fast, int1_settle_slow)
+   * - The peak of the first integrator's waveform counts the kick through Cs and Ci at PH2's rise (31 % to 42 %
+       of full scale) while the swing budget covers held values.
+     - serious
+     - The row reads x1 held at PH1's end, the value that the summer, the second integrator and the model use.
+       The waveform peak is printed as int1_glitch_pct.
+     - modulator_sine (row int1_peak); tests/test_post.py
+   * - The model and the transistors run as two free loops, which diverge within tens of clocks, so a perfect model
+       misses 10 % at 9 % of points.
+     - serious
+     - The model's loop filter is to be driven by the transistor run's own u and v.
+     - later: modulator_sine (row model_match)
+   * - Comparator gates and kickback move the thresholds: k falls from 0.15 to 0.13 and the floating summer node
+       drops more than a decoupled tap, so x1 reaches 39 % to 40 % of full scale.
+     - serious
+     - Each comparator samples its reference onto a floating capacitor equal to the summer node's; taps are set
+       from the thresholds measured with all four comparators on the real summer and ladder.
+     - thresholds (no row); rows int1_peak and comparator_offset
+   * - Offsets at the 12 mV limit and OTA1 noise with 0.7 pF of load leave 66.3 dB to 66.7 dB of SNDR against 66 dB.
+     - serious
+     - OTA1 carries an explicit 1 pF load a side; the model is to run three fixed-seed mismatch samples per corner
+       with each sample's thresholds and DAC units.
+     - later: model (row sndr)
+   * - A 66 dB transistor SNDR over 1024 clocks fails an ideal loop for many input phases (69.5 dB +- 2 dB).
+     - serious
+     - The transistor row is a conversion check at 60 dB over 1024 clocks; the 66 dB figure stays on the model
+       over 2^16 clocks.
+     - sndr_tt (row main_sndr_tt); later: model (row sndr)
+   * - The first integrator's phase margin was budgeted with its PH1 load; in PH2 the feedback factor and crossover
+       rise, and the margin falls to 43 to 56 degrees at ff_cold.
+     - serious
+     - The loops bench loads each OTA with its PH2 network and breaks the loop with a probe.
+     - loops at every corner and speed (rows int1_pm, int2_pm, cm_pm)
+   * - The quarter-scale input and the mean-code formula mixed volts and codes, so a perfect modulator read 5 %.
+     - minor
+     - Quarter scale is +0.1 V and -0.1 V a side; v = 0.4 (DOUT - 2); error = abs(mean v - 0.2) / 0.8.
+     - modulator_dc (row mean_code_error); tests/test_metrics.py
+   * - Reset by shorting Ci leaves the PMOS pair at 0.6 V with no gain at 1.08 V, so recovery takes about 7 clocks.
+     - minor
+     - Under RST_N the OTA inputs go to VCMI and the outputs to VCM.
+     - startup (row startup)
+   * - About 7,300 whole-circuit clock-runs at 1 s a clock take half of a 30-minute CI.
+     - minor
+     - model_match is to share modulator_sine's run; seconds per clock are measured and recorded.
+     - doc/design_notes.md (CPU per clock and CI time)
+   * - The kit's MIM mismatch is about 0.155 % per 62.5 fF unit, above the 0.1 % the specification assumes.
+     - minor
+     - The model is to use each sample's measured units, at least 0.1 %.
+     - later: model (row sndr)
+   * - The fast settling row passes an integrator that needs 55 ns, because the settled value is taken from the
+       frozen output at PH2's normal end.
+     - serious
+     - int1_step stretches the measured PH2 to four half periods with the bias unchanged and takes the settled value
+       from its end. It also prints the error at the normal PH2 length for the model.
+     - int1_step (rows int1_settle_fast, int1_settle_slow); tests/test_post.py
+   * - Only one extracted figure would be held on the drawn first integrator, so wiring at the virtual ground could
+       take settling or phase margin past its limit with CI green.
+     - serious
+     - The drawn integrator's configuration of kind analog is to hold ota_gain, int1_settle_fast, int1_settle_slow
+       and int1_pm on the extracted netlist at every corner and speed.
+     - later: the first integrator's layout (pending)
+   * - The second integrator is least stable in PH1, where Cs2 leaves the loop and the feedback factor rises to
+       about 0.7, but margin is checked only in PH2.
+     - serious
+     - The loops bench also probes both integrators in PH1 with their hold loads, and project rows hold those
+       margins to 60 and 45 degrees.
+     - loops (rows int1_pm_hold, int2_pm_hold)

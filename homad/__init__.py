@@ -1,0 +1,1 @@
+"""HOMAD measurements and error model."""

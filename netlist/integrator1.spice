@@ -1,0 +1,64 @@
+* HOMAD first integrator
+
+.subckt integrator1 INP INN SEL0 SEL1 SEL2 SEL3 X1P X1N VREFP VREFN VCM VCMI
++ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VBP VBPC VBN VBNC VDD VSS
+
+* sampling units, each sharing its capacitor with one DAC element
+xdac0 SEL0 PH1 PH1B PH2 PH2B INP INN VREFP VREFN BOTP0 BOTN0 VDD VSS dac_unit
+xdac1 SEL1 PH1 PH1B PH2 PH2B INP INN VREFP VREFN BOTP1 BOTN1 VDD VSS dac_unit
+xdac2 SEL2 PH1 PH1B PH2 PH2B INP INN VREFP VREFN BOTP2 BOTN2 VDD VSS dac_unit
+xdac3 SEL3 PH1 PH1B PH2 PH2B INP INN VREFP VREFN BOTP3 BOTN3 VDD VSS dac_unit
+
+* Cs1, 4 x 62.5 fF a side; each unit its own instance for its own mismatch draw
+xcsp0 TOPP BOTP0 cap_cmim w=6.4u l=6.4u
+xcsp1 TOPP BOTP1 cap_cmim w=6.4u l=6.4u
+xcsp2 TOPP BOTP2 cap_cmim w=6.4u l=6.4u
+xcsp3 TOPP BOTP3 cap_cmim w=6.4u l=6.4u
+xcsn0 TOPN BOTN0 cap_cmim w=6.4u l=6.4u
+xcsn1 TOPN BOTN1 cap_cmim w=6.4u l=6.4u
+xcsn2 TOPN BOTN2 cap_cmim w=6.4u l=6.4u
+xcsn3 TOPN BOTN3 cap_cmim w=6.4u l=6.4u
+
+* top plates to VCMI in PH1E; single NMOS at 0.3 V
+xstp TOPP PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
+xstn TOPN PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
+
+* top plates to the virtual ground in PH2E
+* 4u/0.13u is about 0.6 kOhm at 0.3 V at ss_cold 1.08 V, so with 0.25 pF it adds 0.15 ns
+xsvp TOPP PH2E SUMP VSS sg13_lv_nmos w=4u l=0.13u
+xsvn TOPN PH2E SUMN VSS sg13_lv_nmos w=4u l=0.13u
+
+* Ci1, 0.5 pF a side (8 units)
+xcip SUMP X1P cap_cmim w=6.4u l=6.4u m=8
+xcin SUMN X1N cap_cmim w=6.4u l=6.4u m=8
+
+xota SUMP SUMN X1P X1N VCM PH1 PH1B PH2 PH2B RST VBP VBPC VBN VBNC VDD VSS ota
+
+* explicit output load; lowers OTA1 noise at the end of PH2
+xclp X1P VSS cap_cmim w=25.8u l=25.8u
+xcln X1N VSS cap_cmim w=25.8u l=25.8u
+
+* reset: OTA inputs to VCMI, outputs to VCM, so each Ci holds VCM - VCMI
+xrip SUMP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u
+xrin SUMN RST VCMI VSS sg13_lv_nmos w=1u l=0.13u
+xronp X1P RST VCM VSS sg13_lv_nmos w=2u l=0.5u
+xropp X1P RSTB VCM VDD sg13_lv_pmos w=2u l=0.3u
+xronn X1N RST VCM VSS sg13_lv_nmos w=2u l=0.5u
+xropn X1N RSTB VCM VDD sg13_lv_pmos w=2u l=0.3u
+
+* estimated wiring
+xwsp SUMP VSS cparasitic C=20f
+xwsn SUMN VSS cparasitic C=20f
+xwtp TOPP VSS cparasitic C=10f
+xwtn TOPN VSS cparasitic C=10f
+xwxp X1P VSS cparasitic C=20f
+xwxn X1N VSS cparasitic C=20f
+xwb0 BOTP0 VSS cparasitic C=5f
+xwb1 BOTP1 VSS cparasitic C=5f
+xwb2 BOTP2 VSS cparasitic C=5f
+xwb3 BOTP3 VSS cparasitic C=5f
+xwb4 BOTN0 VSS cparasitic C=5f
+xwb5 BOTN1 VSS cparasitic C=5f
+xwb6 BOTN2 VSS cparasitic C=5f
+xwb7 BOTN3 VSS cparasitic C=5f
+.ends integrator1

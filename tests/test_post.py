@@ -1,0 +1,140 @@
+"""Bench post-processing tests"""
+
+import numpy as np
+import pytest
+
+from homad import metrics, post, sine
+from homad.waveform import MeasurementError
+
+VDD = 1.2
+PERIOD = 100e-9
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def clock_wave(time):
+    # first rise at half a period, as the benches drive it
+    return np.where(((time / PERIOD) - 0.5) % 1 < 0.5, VDD, 0.0) * (time >= PERIOD / 2)
+
+
+def dout_waves(time, codes):
+    # the decision of clock k appears at the rise of clock k + 1
+    index = np.clip(np.floor(time / PERIOD - 0.5).astype(int) - 1, -1, len(codes) - 1)
+    value = np.where(index >= 0, np.asarray(codes)[np.clip(index, 0, None)], 0)
+    return {f"dout{bit}": ((value >> bit) & 1) * VDD for bit in range(3)}
+
+
+def test_output_codes_read_each_decision_once(tmp_path):
+    codes = np.arange(150) % 5
+    time = np.arange(0, 151 * PERIOD, PERIOD / 50)
+    table = {"time": time, "clk": clock_wave(time), **dout_waves(time, codes)}
+    assert list(post.output_codes(table, VDD, 144)) == list(codes[:144])
+
+
+def test_output_codes_refuse_a_short_record():
+    time = np.arange(0, 20 * PERIOD, PERIOD / 50)
+    table = {"time": time, "clk": clock_wave(time), **dout_waves(time, np.zeros(20, int))}
+    with pytest.raises(MeasurementError, match="clock edges"):
+        post.output_codes(table, VDD, 144)
+
+
+def test_modulator_dc_figures(tmp_path):
+    codes = np.concatenate([np.full(16, 4), np.tile([2, 3], 65)])
+    time = np.arange(0, 145.2 * PERIOD, PERIOD / 50)
+    flat = np.ones_like(time)
+    write(tmp_path / "modulator_dc.txt", {
+        "time": time, "clk": clock_wave(time), **dout_waves(time, codes),
+        "vdd": 1.2 * flat, "vrefp": 1.0 * flat, "vrefn": 0.2 * flat,
+        "ivdd": 1e-3 * flat, "irefp": 25e-6 * flat, "irefn": -25e-6 * flat})
+    figures = post.modulator_dc(tmp_path, VDD, PERIOD)
+    assert figures["code_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["power_mw"] == pytest.approx(1.2 + 0.025 - 0.005, rel=1e-6)
+
+
+def test_modulator_dc_sees_an_offset(tmp_path):
+    codes = np.full(150, 3)
+    time = np.arange(0, 145.2 * PERIOD, PERIOD / 50)
+    flat = np.ones_like(time)
+    write(tmp_path / "modulator_dc.txt", {
+        "time": time, "clk": clock_wave(time), **dout_waves(time, codes),
+        "vdd": flat, "vrefp": flat, "vrefn": flat, "ivdd": flat, "irefp": flat, "irefn": flat})
+    assert post.modulator_dc(tmp_path, VDD, PERIOD)["code_error_pct"] == pytest.approx(25.0)
+
+
+def test_modulator_dc_refuses_a_missing_record(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        post.modulator_dc(tmp_path, VDD, PERIOD)
+
+
+def phases(time, stretched):
+    # PH2 high in the second half of each period, the last one stretched
+    ph2 = np.zeros_like(time)
+    ph2e = np.zeros_like(time)
+    # a glitch while the supply ramps, before the first clock
+    ph2[(time > 20e-9) & (time < 25e-9)] = VDD
+    starts = [PERIOD * (k + 0.54) for k in range(4)]
+    ends = [start + 0.44 * PERIOD for start in starts]
+    ends[3] = starts[3] + (1.94 * PERIOD if stretched else 0.44 * PERIOD)
+    for start, end in zip(starts, ends):
+        ph2[(time >= start) & (time < end)] = VDD
+        ph2e[(time >= start) & (time < end - 1e-9)] = VDD
+    return ph2, ph2e, starts[3]
+
+
+def test_int1_step_settling_of_a_known_time_constant(tmp_path):
+    tau = 5e-9
+    time = np.arange(0, 6 * PERIOD, 0.02e-9)
+    ph2, ph2e, start = phases(time, stretched=True)
+    x1 = -0.2 + 0.4 * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    write(tmp_path / "int1_step.txt", {"time": time, "clk": clock_wave(time), "ph2": ph2, "ph2e": ph2e, "x1": x1})
+    figures = post.int1_step(tmp_path, VDD, PERIOD)
+    assert figures["settle_ns"] == pytest.approx(tau * np.log(1000) * 1e9, rel=0.01)
+    assert figures["step_v"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["settle_error_pct"] == pytest.approx(-100 * np.exp(-44e-9 / tau), rel=0.02)
+
+
+def test_int1_step_refuses_an_unstretched_phase(tmp_path):
+    time = np.arange(0, 6 * PERIOD, 0.05e-9)
+    ph2, ph2e, start = phases(time, stretched=False)
+    write(tmp_path / "int1_step.txt", {"time": time, "clk": clock_wave(time), "ph2": ph2, "ph2e": ph2e,
+                                       "x1": np.zeros_like(time)})
+    with pytest.raises(MeasurementError, match="not stretched"):
+        post.int1_step(tmp_path, VDD, PERIOD)
+
+
+def test_startup_counts_the_clock_that_settles_the_slower_integrator(tmp_path):
+    time = np.arange(0, 80.2 * PERIOD, PERIOD / 20)
+    vcm = np.full_like(time, 0.6)
+    fast = 0.6 + 0.3 * np.exp(-time / (3 * PERIOD))
+    slow = 0.6 - 0.3 * np.exp(-time / (8 * PERIOD))
+    # the slower one is within 20 mV from t = 8 ln(15) periods, 21.7, so from the fall of clock 22
+    for first, second in ((fast, slow), (slow, fast)):
+        write(tmp_path / "startup.txt", {"time": time, "clk": clock_wave(time), "vcm": vcm, "cm1": first, "cm2": second})
+        assert post.startup(tmp_path, VDD, PERIOD)["settle_clocks"] == 22
+
+
+def test_sndr_tt_uses_the_recorded_clocks(tmp_path):
+    size = 1024
+    phase = 2 * np.pi * 3 * np.arange(1041) / size
+    codes = np.clip(np.round(2 + 1.0 * np.sin(phase - 2 * np.pi * 3 * 16 / size)), 0, 4).astype(int)
+    time = np.arange(0, 1041.2 * PERIOD, PERIOD / 8)
+    write(tmp_path / "sndr_tt.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, codes)})
+    expected = metrics.sndr_db(metrics.levels(codes[16:1040]), 3, 16)
+    assert post.sndr_tt(tmp_path, VDD, PERIOD)["sndr_db"] == pytest.approx(expected)
+
+
+def test_sine_peak_reads_x1_at_the_end_of_ph1(tmp_path):
+    time = np.arange(0, 257.2 * PERIOD, PERIOD / 40)
+    ph1 = np.where(((time / PERIOD) - 0.5) % 1 < 0.47, VDD, 0.0) * (time >= PERIOD / 2)
+    # x1 holds 0.1 V while PH1 is high and dips to -0.3 V in PH2; only the held value counts
+    x1 = np.where(ph1 > 0, 0.1, -0.3)
+    x1[(time > 100.5 * PERIOD) & (time < 100.98 * PERIOD)] = 0.2
+    write(tmp_path / "modulator_sine.txt", {"time": time, "clk": clock_wave(time), "u": 0 * time,
+                                            "dout0": 0 * time, "dout1": 0 * time, "dout2": 0 * time, "ph1": ph1, "x1": x1})
+    figures = sine.measure(tmp_path, VDD, PERIOD)
+    assert figures["int1_peak_pct"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["int1_glitch_pct"] == pytest.approx(37.5, rel=1e-3)
