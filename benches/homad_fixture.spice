@@ -9,7 +9,7 @@
 .param tclk={speed > 0.5 ? 100n : 400n}
 
 * whole-circuit runs use the simulator's default tolerances; the block benches keep the tighter ones
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 
 * supply ramps from zero and runs start without an operating point, so no latch or floating node has to be resolved
 vvdd vddsrc 0 pwl(0 0 {tramp} {vdd})

@@ -37,25 +37,28 @@ vclk clksrc 0 pwl(0 0
 + {25*half} 0 {25*half+200p} {vdd} {26*half} {vdd})
 rclk clksrc clk 50
 
-* reset through eight clocks while the bias settles
-vrst rstsrc 0 pwl(0 {vdd} {16*half+10n} {vdd} {16*half+11n} 0)
+* reset through eight clocks while the bias settles, released in PH1 of clock 9
+vrst rstsrc 0 pwl(0 {vdd} {17.5*half} {vdd} {17.5*half+1n} 0)
 rrst rstsrc rst 1k
 xrstb rstb rst vdd 0 sg13g2_inv_2
 
-* u = 0; clock 9 takes v = +0.4 (x1 to -0.2), clock 10 v = -0.8 (x1 to +0.2, the measured step)
+* u = 0; v = 0 during reset, clock 9 takes v = +0.4 (x1 to -0.2), clock 10 v = -0.8 (x1 to +0.2, the measured step)
 vinp inpsrc 0 {vcm}
 rinp inpsrc inp 1k
 vinn innsrc 0 {vcm}
 rinn innsrc inn 1k
-vsel012 sel012src 0 pwl(0 0 {17.5*half} 0 {17.5*half+1n} {vdd} {19.5*half} {vdd} {19.5*half+1n} 0)
-rsel012 sel012src sel012in 1k
+vsel01 sel01src 0 pwl(0 {vdd} {19.5*half} {vdd} {19.5*half+1n} 0)
+rsel01 sel01src sel01in 1k
+vsel2 sel2src 0 pwl(0 0 {17.5*half} 0 {17.5*half+1n} {vdd} {19.5*half} {vdd} {19.5*half+1n} 0)
+rsel2 sel2src sel2in 1k
 vsel3 sel3src 0 0
 rsel3 sel3src sel3in 1k
-xselb012 sel012b sel012in vdd 0 sg13g2_inv_1
+xselb01 sel01b sel01in vdd 0 sg13g2_inv_1
+xselb2 sel2b sel2in vdd 0 sg13g2_inv_1
 xselb3 sel3b sel3in vdd 0 sg13g2_inv_1
-xsel0 sel0 sel012b vdd 0 sg13g2_inv_1
-xsel1 sel1 sel012b vdd 0 sg13g2_inv_1
-xsel2 sel2 sel012b vdd 0 sg13g2_inv_1
+xsel0 sel0 sel01b vdd 0 sg13g2_inv_1
+xsel1 sel1 sel01b vdd 0 sg13g2_inv_1
+xsel2 sel2 sel2b vdd 0 sg13g2_inv_1
 xsel3 sel3 sel3b vdd 0 sg13g2_inv_1
 
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch vdd 0 clkgen

@@ -138,3 +138,28 @@ def test_sine_peak_reads_x1_at_the_end_of_ph1(tmp_path):
     figures = sine.measure(tmp_path, VDD, PERIOD)
     assert figures["int1_peak_pct"] == pytest.approx(25.0, rel=1e-3)
     assert figures["int1_glitch_pct"] == pytest.approx(37.5, rel=1e-3)
+
+
+def test_expand_inlines_includes_and_links_the_logic(tmp_path):
+    project = tmp_path / "project"
+    (project / "netlist").mkdir(parents=True)
+    (project / "benches").mkdir()
+    (project / "netlist" / "logic.spice").write_text('.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa.vvp"]\n')
+    (project / "benches" / "fixture.spice").write_text("* fixture\n.include ../netlist/logic.spice\nr1 a b 1k\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    saved = sine.ROOT
+    sine.ROOT = project
+    try:
+        lines = sine.expand(project / "benches" / "fixture.spice", run)
+    finally:
+        sine.ROOT = saved
+    assert lines == ["* fixture", '.model logic d_cosim simulation="ivlng" sim_args=["./dwa.vvp"]', "r1 a b 1k"]
+    assert (run / "dwa.vvp").is_symlink()
+    assert (run / "dwa.vvp").resolve() == (project / "build" / "rtl" / "dwa.vvp").resolve()
+
+
+def test_expand_refuses_a_missing_include(tmp_path):
+    (tmp_path / "deck.spice").write_text(".include absent.spice\n")
+    with pytest.raises(FileNotFoundError):
+        sine.expand(tmp_path / "deck.spice", tmp_path)

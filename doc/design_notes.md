@@ -19,9 +19,51 @@ were swapped, and the bench ota now checks the sign.
 
 In the first int1_step run both outputs of the first integrator went to 1.2 V as soon as reset was released. The
 switched-capacitor CMFB drove the gates of the folding sinks, about 2.3 pF, through 62.5 fF sense capacitors, so each
-refresh moved the control node by only about 8 mV, and the node started from zero charge. The sinks are now split so
-that the common-mode loop drives a quarter of them, the refresh capacitor equals the sense capacitor, and reset
-presets the control node to VBN while the outputs are held at VCM, so the sense capacitors start at VCM - VBN.
+refresh moved the control node by only about 8 mV, and the node started from zero charge. Reset now presets the control
+node to VBN while the outputs are held at VCM, so the sense capacitors start at VCM - VBN, and the refresh capacitor
+equals the sense capacitor.
+
+A first fix also split the sinks so that the loop drove only a quarter of them. The start-up bench then showed both
+output common modes settling 33 mV above VCM: the switched-capacitor CMFB passes any shift of its control node straight
+to the output common mode, and a quarter of the sink needs four times the shift to correct the same current. The whole
+sink is back on the loop.
+
+## Comparator kickback and the summer's floating nodes
+
+The first summer opened its bottom-plate switches at PH1's fall, so the summing nodes floated during the decision and
+dropped by 290 mV at LATCH, against 75 mV on the reference gates, and the thresholds moved far from their targets.
+The bottom-plate switches now close whenever PH2 is low, through the decision gap, so the summing nodes are driven while
+the comparators fire. The reference capacitor on each comparator's reference gate is 35 fF, because four comparators
+kick each summing node while only one kicks each reference gate; the thresholds were more symmetric with 35 fF than
+with 97 fF (bench thresholds).
+
+## Threshold hysteresis from the SR latch
+
+With a NAND SR latch the load on the StrongARM outputs depended on the held state, which gave about +-0.065 V of
+hysteresis on the loop scale. Skewed inverters now buffer the StrongARM outputs into a NOR latch, and the thresholds are
+the same for rising and falling inputs at 20 mV resolution.
+
+## Decisions pulled toward zero by the comparator reset
+
+The first whole-circuit run at tt converged to the right mean code, but a quarter-scale input gave codes swinging from
+0 to 4 instead of alternating 2 and 3. A decision at y = 0.46 V came out above the 0.6 V threshold, and one at -0.46 V
+below -0.6 V. LATCH fell at CLK's rise, a few gate delays before PH2E opened the summer's top-plate reset, so the
+StrongARM reset kick stayed on the floating summing nodes into the next decision. LATCH is now the NOR of PH1, CLK and
+PH2 delayed by the non-overlap RC, so it rises as PH1 falls and falls about 3 ns into PH2, 43 ns before PH2E falls at tt
+(bench clkgen).
+
+## Early-phase lead across corners
+
+PH1E and PH2E must fall before PH1 and PH2. With gate delays alone the lead spread about 2:1 between ff_cold and
+ss_hot. An RC delay sensed by a NAND with tied inputs, with the early path built from the same gates as the late path,
+gives 0.50 ns at ff_cold and 1.00 ns at ss_cold (bench clkgen).
+
+## Reset of the int1_step bench
+
+At ss_cold the first int1_step read 119 ns. The bench had held the DAC at v = -0.8 through reset and released reset in
+the middle of a PH2, so the first integrator entered the measured step at +0.09 V instead of -0.2 V and ended at
++0.49 V, outside the OTA's linear range. The bench now holds v = 0 through reset and releases it in PH1 of clock 9, and
+ss_cold then reads 31.3 ns.
 
 ## Operating point of the switched-capacitor benches
 
@@ -38,6 +80,15 @@ for a phase. Phases are now read only after the first CLK rise, and the stretche
 
 The first modulator_dc run took about 26 s of CPU per simulated clock at reltol 1e-4. The XSPICE bridges make ngspice
 lower its truncation tolerance (trtol) from 7 to 1 for the whole circuit, so every edge took many more time steps.
-The whole-circuit benches now set `xtrtol=7`, which keeps the analog default, and use trapezoidal integration at the
-default reltol of 1e-3. A 12-clock run then costs about 4 s of CPU per clock (measured on a loaded machine). The block
-benches keep gear integration and reltol 1e-4, because int1_step resolves 0.1 % of a 0.4 V step.
+The whole-circuit benches now set `xtrtol=7`, which keeps the analog default, and use gear integration at the
+default reltol of 1e-3. The block benches keep reltol 1e-4, because int1_step resolves 0.1 % of a 0.4 V step.
+Trapezoidal integration was about twice as fast but stopped with "timestep too small" in two of three 145-clock runs.
+
+## Time step too small at a comparator decision
+
+With gear, reltol 1e-3 and xtrtol 7, modulator_dc stopped at clock 65 with "timestep too small", 1.75 ns after CLK fell,
+while the comparators were resolving an ordinary decision (27 mV of overdrive). The stop was repeatable, and a gmin of
+1e-10 did not move it. The pointer's input bridge switched at exactly half the supply, with no hysteresis. With the
+bridge switching at 30 % and 70 % of the supply, as a logic input does, the same run passes the point, and so does a
+run with a 100 ps bridge delay. The 30 %/70 % bridge is kept. A run at reltol 1e-4 also passed, at about twice the CPU
+time.
