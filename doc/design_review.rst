@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by hand calculation and ideal-loop difference equations. Each row
-gives a failing case that was found, its severity, what the design does about it, and the bench or test in this
+Two readings of the plan before design, by hand calculation and ideal-loop difference equations, found the failing
+cases below. Each row gives the case, its severity, what the design does about it, and the bench or test in this
 repository that covers it. Rows marked *later* name a part that is not built yet; that part is on the pending list.
 
 .. list-table::

@@ -19,7 +19,7 @@ xcsn1 TOPN BOTN1 cap_cmim w=6.4u l=6.4u
 xcsn2 TOPN BOTN2 cap_cmim w=6.4u l=6.4u
 xcsn3 TOPN BOTN3 cap_cmim w=6.4u l=6.4u
 
-* top plates to VCMI in PH1E; single NMOS at 0.3 V
+* top plates to VCMI in PH1E; a single NMOS passes 0.3 V, about 1.2 kOhm at ss_cold (scaled from the 4u switch)
 xstp TOPP PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
 xstn TOPN PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
 
@@ -28,17 +28,18 @@ xstn TOPN PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
 xsvp TOPP PH2E SUMP VSS sg13_lv_nmos w=4u l=0.13u
 xsvn TOPN PH2E SUMN VSS sg13_lv_nmos w=4u l=0.13u
 
-* Ci1, 0.5 pF a side (8 units)
+* Ci1, 0.5 pF a side (8 units), so b1 = Cs1/Ci1 = 0.5
 xcip SUMP X1P cap_cmim w=6.4u l=6.4u m=8
 xcin SUMN X1N cap_cmim w=6.4u l=6.4u m=8
 
 xota SUMP SUMN X1P X1N VCM PH1 PH1B PH2 PH2B RST VBP VBPC VBN VBNC VDD VSS ota
 
-* explicit output load; lowers OTA1 noise at the end of PH2
+* explicit output load, 1 pF a side; lowers OTA1 noise at the end of PH2 and keeps its phase margin
 xclp X1P VSS cap_cmim w=25.8u l=25.8u
 xcln X1N VSS cap_cmim w=25.8u l=25.8u
 
 * reset: OTA inputs to VCMI, outputs to VCM, so each Ci holds VCM - VCMI
+* The output gates pass 0.6 V, so their NMOS is 0.5u long to conduct at ss_cold 1.08 V; reset needs no speed.
 xrip SUMP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u
 xrin SUMN RST VCMI VSS sg13_lv_nmos w=1u l=0.13u
 xronp X1P RST VCM VSS sg13_lv_nmos w=2u l=0.5u

@@ -3,11 +3,12 @@
 .subckt integrator2 X1P X1N X2P X2N VCM VCMI
 + PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VBP VBPC VBN VBNC VDD VSS
 
-* Cs2, 0.25 pF a side, bottom plate to x1 in PH1 and to VCM in PH2
+* Cs2, 0.25 pF a side (4 units), bottom plate to x1 in PH1 and to VCM in PH2
 xcsp TOPP BOTP cap_cmim w=6.4u l=6.4u m=4
 xcsn TOPN BOTN cap_cmim w=6.4u l=6.4u m=4
 
-* bottom-plate transmission gates; L = 0.5u NMOS still conducts at 0.6 V at ss_cold 1.08 V
+* bottom-plate transmission gates; L = 0.5u NMOS still conducts at 0.6 V at ss_cold 1.08 V, and 4u NMOS with
+* 4u PMOS give about 5 kOhm there, 1.2 ns with Cs2
 xs1np X1P PH1 BOTP VSS sg13_lv_nmos w=4u l=0.5u
 xs1pp X1P PH1B BOTP VDD sg13_lv_pmos w=4u l=0.3u
 xs1nn X1N PH1 BOTN VSS sg13_lv_nmos w=4u l=0.5u
@@ -23,17 +24,17 @@ xstn TOPN PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
 xsvp TOPP PH2E SUMP VSS sg13_lv_nmos w=2u l=0.13u
 xsvn TOPN PH2E SUMN VSS sg13_lv_nmos w=2u l=0.13u
 
-* Ci2, 0.125 pF a side (2 units)
+* Ci2, 0.125 pF a side (2 units), so b2 = Cs2/Ci2 = 2
 xcip SUMP X2P cap_cmim w=6.4u l=6.4u m=2
 xcin SUMN X2N cap_cmim w=6.4u l=6.4u m=2
 
 xota SUMP SUMN X2P X2N VCM PH1 PH1B PH2 PH2B RST VBP VBPC VBN VBNC VDD VSS ota
 
-* explicit output load; keeps the hold-phase margin where Cs2 leaves the loop
+* explicit output load, 0.49 pF a side; keeps the hold-phase margin where Cs2 leaves the loop
 xclp X2P VSS cap_cmim w=18u l=18u
 xcln X2N VSS cap_cmim w=18u l=18u
 
-* reset: OTA inputs to VCMI, outputs to VCM
+* reset: OTA inputs to VCMI, outputs to VCM; output gates 0.5u long, as in the first integrator
 xrip SUMP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u
 xrin SUMN RST VCMI VSS sg13_lv_nmos w=1u l=0.13u
 xronp X2P RST VCM VSS sg13_lv_nmos w=2u l=0.5u

@@ -39,7 +39,7 @@ def phase(k, y0):
     sheet.cell(f"{SENSE}_1", f"xe{k}d", 880, y0 - 120, {"A": erc, "B": erc, "Y": ed},
                "NAND2 as inverter, higher trip point")
     sheet.cell("nor2_1", f"xl{k}n", 1060, y0 - 100, {"A": e, "B": ed, "Y": f"l{k}n"},
-               "falls with e, rises after the lead")
+               "falls with e, rises one lead delay later")
     sheet.cell("inv_2", f"xl{k}", 1260, y0 - 100, {"A": f"l{k}n", "Y": f"l{k}"})
     sheet.cell("inv_4", f"xl{k}b", 1440, y0 - 140, {"A": f"l{k}", "Y": f"l{k}b"})
     sheet.cell("inv_8", f"xph{k}", 1640, y0 - 140, {"A": f"l{k}b", "Y": f"PH{k}"}, "250 fF load")

@@ -23,6 +23,26 @@ The loop filter gives NTF = (1 - z^-1)^2 and STF = 1 with b1 = Cs1/Ci1 = 0.25 pF
 0.125 pF. The summer weights u : x1 : x2 as 1 : 4 : 1 (C0 = 50 fF, C1 = 200 fF, C2 = 50 fF a side). DOUT is the level
 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 
+## Blocks
+
+| block | source | design |
+|---|---|---|
+| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 272 uA at tt, fast |
+| bias | cells/bias.sch | IBIAS mirror and cascode biases; SPEED switches the mirror legs 4:1 |
+| dac_unit | cells/dac_unit.sch | one DAC element's bottom-plate switches, input transmission gates in PH1, VREFP or VREFN in PH2 |
+| summer | cells/summer.sch | C0, C1, C2 a side; bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |
+| comparator | cells/comparator.sch | StrongARM with signal and reference pairs, reference sampled onto 35 fF, skewed buffers into a NOR latch |
+| ladder | cells/ladder.sch | rppd string from VREFP to VREFN, four threshold taps and VCMI, each decoupled by MIM |
+| clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK, in kit standard cells |
+| integrator1 | netlist/integrator1.spice | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.5 pF, 1 pF output load, reset switches |
+| integrator2 | netlist/integrator2.spice | OTA, Cs2 0.25 pF, Ci2 0.125 pF, 0.49 pF output load, reset switches |
+| quantizer | netlist/quantizer.spice | ladder and four comparators |
+| dwa | rtl/dwa.sv, netlist/dwa.spice | pointer logic in Icarus through d_cosim, with its bridges and output inverters |
+| homad | netlist/homad.spice | the modulator |
+
+The bridges of the pointer logic are the only ideal elements: the input bridge switches at 30 % and 70 % of VDD with
+20 ps of delay, the logic adds 100 ps, and the output bridges ramp in 100 ps into kit inverters.
+
 ## Results
 
 RESULTS_TABLE

@@ -54,7 +54,7 @@ PH2 delayed by the non-overlap RC, so it rises as PH1 falls and falls about 3 ns
 
 ## Early-phase lead across corners
 
-PH1E and PH2E must fall before PH1 and PH2. With gate delays alone the lead spread about 2:1 between ff_cold and
+PH1E and PH2E must fall before PH1 and PH2. With gate delays alone their lead spread about 2:1 between ff_cold and
 ss_hot. An RC delay sensed by a NAND with tied inputs, with the early path built from the same gates as the late path,
 gives 0.50 ns at ff_cold and 1.00 ns at ss_cold (bench clkgen).
 
@@ -92,3 +92,9 @@ while the comparators were resolving an ordinary decision (27 mV of overdrive). 
 bridge switching at 30 % and 70 % of the supply, as a logic input does, the same run passes the point, and so does a
 run with a 100 ps bridge delay. The 30 %/70 % bridge is kept. A run at reltol 1e-4 also passed, at about twice the CPU
 time.
+
+## CPU per clock and CI time
+
+The whole modulator has 458 transistors (PSP models), of which the first integrator has 126, the quantizer 116, the
+clock generator 88, the pointer's bridges and inverters 28, the second integrator 54 and the summer 28. A
+simulated clock costs CPU_PER_CLOCK. CI_TIME
