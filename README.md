@@ -45,7 +45,31 @@ The bridges of the pointer logic are the only ideal elements: the input bridge s
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `bash .ci/run` on a clean clone of commit 3778bab (2026-12-20), at the
+four corners and both speeds, on schematics with estimated wire loads. Only comments and documents changed after that
+commit. No model figures exist yet.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| OTA DC gain | at least 60 dB | 65.3 dB | ss_hot, fast | met |
+| first integrator settling, fast | at most 45 ns | 30.9 ns | ss_cold | met |
+| first integrator settling, slow | at most 180 ns | 81.6 ns | ss_cold | met |
+| first integrator phase margin, PH2 | at least 60 deg | 66.6 deg | ff_cold, fast | open: no value at ss_cold, fast |
+| second integrator phase margin, PH2 | at least 45 deg | 72.0 deg | ff_cold, slow | open: no value at ss_cold, fast |
+| CMFB phase margin | at least 45 deg | 85.4 deg | ss_hot, slow | open: no value at ss_cold, fast |
+| first integrator phase margin, PH1 | at least 60 deg | 66.1 deg | ff_cold, fast | open: no value at ss_cold, fast |
+| second integrator phase margin, PH1 | at least 45 deg | 64.7 deg | ss_hot, fast | open: no value at ss_cold, fast |
+| start-up | at most 64 clocks | 31 clocks | ss_cold, fast | met |
+| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | tt, ss_hot | open: no value at three points |
+| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 86.2 % FS | ff_cold, fast | open: missed, no value at five points |
+| SNDR on transistors, 1024 clocks | at least 60 dB | none | tt | open: the run does not finish in CI |
+| comparator offset sigma, 30 samples | at most 12 mV | 8.18 mV | tt | met |
+| power, fast | at most 1.7 mW | 0.715 mW | tt | met |
+| power, slow | at most 0.5 mW | 0.219 mW | tt | met |
+
+The first integrator's held peak at tt is 30.8 % FS (fast) and 30.2 % FS (slow), and its waveform peak, which counts
+the kick at PH2's rise, is 39 % FS. The open rows and their reasons are in `signoff/pending`, and the solver stops
+behind the missing values are in doc/design_notes.md.
 
 ## Pins
 

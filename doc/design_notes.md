@@ -93,8 +93,28 @@ bridge switching at 30 % and 70 % of the supply, as a logic input does, the same
 run with a 100 ps bridge delay. The 30 %/70 % bridge is kept. A run at reltol 1e-4 also passed, at about twice the CPU
 time.
 
+## Solver stops in the whole-circuit runs (open)
+
+The bridge hysteresis removed the stop at clock 65 of the tt run, but the CI run still lost whole-circuit runs:
+
+| bench | corner | speed | how it stopped |
+|---|---|---|---|
+| modulator_dc | ff_cold | fast | "timestep too small" at 24 ns, during the 40 ns supply ramp |
+| modulator_dc | ss_cold | slow | "timestep too small" at clock 15, 2.7 ns after CLK fell |
+| modulator_dc | ff_cold | slow | "time reversal in Icarus Shim VPI" at the CLK rises of clocks 32 and 62 |
+| modulator_sine | ss_cold | fast | "timestep too small" |
+| sndr_tt (outside CI) | tt | fast | "timestep too small" at clock 415 |
+
+Each stop falls at a comparator decision or in the supply ramp. The time reversal is reported by ngspice's d_cosim
+link when the analog solver rejects a step after Icarus has already advanced; Icarus cannot step back. Trapezoidal
+integration made both kinds of stop more frequent. Runs at reltol 1e-4 passed the tt stop at clock 65 but cost about
+twice the CPU. These rows stay on the pending list until the benches run through at every corner.
+
 ## CPU per clock and CI time
 
 The whole modulator has 458 transistors (PSP models), of which the first integrator has 126, the quantizer 116, the
 clock generator 88, the pointer's bridges and inverters 28, the second integrator 54 and the summer 28. A
-simulated clock costs CPU_PER_CLOCK. CI_TIME
+simulated clock costs about 7 s of CPU with gear integration: modulator_dc at tt, fast, ran its 145 clocks in 16 minutes
+beside five other runs. The CI run of commit 3778bab took 78 minutes on 8 cores, of which 4665 s were the specification
+check, against the specification's aim of 30 minutes. The 1041-clock sndr_tt run would need about 2 hours by itself, so
+it is stopped at its bench's 30 minutes in CI and is on the pending list, together with the CI time.
