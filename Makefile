@@ -29,8 +29,8 @@ build/rtl/dwa.vvp: rtl/dwa.sv
 
 # run the modulator at typical, fast speed, and plot its spectrum
 demo: all
-	signoff sim signoff/homad.toml sndr_tt --corner tt --at speed=1
-	$(PYTHON) -m homad.spectrum build/signoff/homad.sim.sndr_tt/spec/sndr_tt build/demo/spectrum.png
+	signoff sim signoff/homad.toml modulator_sine --corner tt --at speed=1
+	$(PYTHON) -m homad.spectrum build/signoff/homad.sim.modulator_sine/spec/modulator_sine build/demo/spectrum.png
 
 # unit tests of the measurements
 unit:

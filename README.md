@@ -71,6 +71,11 @@ The first integrator's held peak at tt is 30.8 % FS (fast) and 30.2 % FS (slow),
 the kick at PH2's rise, is 39 % FS. The open rows and their reasons are in `signoff/pending`, and the solver stops
 behind the missing values are in doc/design_notes.md.
 
+![Output spectrum at tt, fast](doc/spectrum_tt_fast.png)
+
+The plot is the output of the same CI run's modulator_sine bench at tt, fast (schematic), drawn by
+`python3 -m homad.spectrum`. The shaped noise rises at about 40 dB a decade above the band edge (dashed).
+
 ## Pins
 
 | pin | use |
@@ -91,7 +96,8 @@ HOMAD needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its
 sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`).
 
-Run the modulator at typical, fast speed, and plot its output spectrum to `build/demo/spectrum.png`:
+Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (about 20 minutes of
+CPU), and plot its output spectrum to `build/demo/spectrum.png`:
 
     make demo
 
