@@ -74,7 +74,8 @@ behind the missing values are in doc/design_notes.md.
 ![Output spectrum at tt, fast](doc/spectrum_tt_fast.png)
 
 The plot is the output of the same CI run's modulator_sine bench at tt, fast (schematic), drawn by
-`python3 -m homad.spectrum`. The shaped noise rises at about 40 dB a decade above the band edge (dashed).
+`python3 -m homad.spectrum`. The shaped quantization noise rises from the band edge (dashed) toward half the clock
+frequency.
 
 ## Pins
 
