@@ -46,8 +46,8 @@ The bridges of the pointer logic are the only ideal elements: the input bridge s
 ## Results
 
 All figures below come from one run of `bash .ci/run` on a clean clone of commit 3778bab (2026-12-20), at the
-four corners and both speeds, on schematics with estimated wire loads. Only comments and documents changed after that
-commit. No model figures exist yet.
+four corners and both speeds, on schematics with estimated wire loads. After that commit only comments, documents, the
+pending list and the demo target changed, nothing that CI simulates or measures. No model figures exist yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
