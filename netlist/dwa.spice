@@ -21,6 +21,7 @@ adrive [dsel3 dsel2 dsel1 dsel0 ddout2 ddout1 ddout0] [asel3 asel2 asel1 asel0 a
 .model dwa_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * buffer each output with a kit inverter pair
+* SEL ends in inv_2 for a sharp edge into its DAC unit's gating inside the decision gap; DOUT only drives a 20 fF pin.
 xsel0a nsel0 asel0 VDD VSS sg13g2_inv_1
 xsel0b SEL0 nsel0 VDD VSS sg13g2_inv_2
 xsel1a nsel1 asel1 VDD VSS sg13g2_inv_1

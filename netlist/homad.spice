@@ -5,7 +5,7 @@
 xclk CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB LATCH VDD VSS clkgen
 xbias IBIAS SPEED VBP VBPC VBN VBNC VDD VSS bias
 
-* reset polarity
+* reset polarity; inv_2 because RST and RSTB reach the reset switches of both integrators and the CMFB presets
 xrst1 RST RST_N VDD VSS sg13g2_inv_2
 xrst2 RSTB RST VDD VSS sg13g2_inv_2
 

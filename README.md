@@ -27,7 +27,7 @@ The loop filter gives NTF = (1 - z^-1)^2 and STF = 1 with b1 = Cs1/Ci1 = 0.25 pF
 
 | block | source | design |
 |---|---|---|
-| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 272 uA at tt, fast |
+| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 272 uA at tt, fast (bench ota, schematic) |
 | bias | cells/bias.sch | IBIAS mirror and cascode biases; SPEED switches the mirror legs 4:1 |
 | dac_unit | cells/dac_unit.sch | one DAC element's bottom-plate switches, input transmission gates in PH1, VREFP or VREFN in PH2 |
 | summer | cells/summer.sch | C0, C1, C2 a side; bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |

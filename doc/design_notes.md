@@ -95,14 +95,19 @@ time.
 
 ## Solver stops in the whole-circuit runs (open)
 
-The bridge hysteresis removed the stop at clock 65 of the tt run, but the CI run still lost whole-circuit runs:
+The bridge hysteresis removed the stop at clock 65 of the tt run, but the CI run of commit 3778bab still lost
+whole-circuit runs:
 
 | bench | corner | speed | how it stopped |
 |---|---|---|---|
 | modulator_dc | ff_cold | fast | "timestep too small" at 24 ns, during the 40 ns supply ramp |
 | modulator_dc | ss_cold | slow | "timestep too small" at clock 15, 2.7 ns after CLK fell |
 | modulator_dc | ff_cold | slow | "time reversal in Icarus Shim VPI" at the CLK rises of clocks 32 and 62 |
-| modulator_sine | ss_cold | fast | "timestep too small" |
+| modulator_sine | ss_cold | fast | "timestep too small" at 10.1 us (clock 101) |
+| modulator_sine | ss_cold | slow | "timestep too small" at 62.4 us (clock 156) |
+| modulator_sine | ss_hot | fast | "timestep too small" at 24.0 us (clock 240) |
+| modulator_sine | ss_hot | slow | "timestep too small" at 99.2 us (clock 248) |
+| modulator_sine | ff_cold | slow | "time reversal in Icarus Shim VPI" at 79.4 us (clock 199) |
 | sndr_tt (outside CI) | tt | fast | "timestep too small" at clock 415 |
 
 Each stop falls at a comparator decision or in the supply ramp. The time reversal is reported by ngspice's d_cosim
