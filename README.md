@@ -113,7 +113,6 @@ Run the measurement tests and every bench at every corner (`signoff run signoff/
 | folder | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols |
-| tools/schematics/ | the scripts that draw the leaf schematics |
 | netlist/ | the levels above the leaves, in SPICE: integrators, quantizer, pointer bridges and the modulator |
 | rtl/ | the data-weighted-averaging pointer in SystemVerilog |
 | benches/ | ngspice testbenches, one per bench of the sign-off |
