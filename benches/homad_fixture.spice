@@ -8,8 +8,12 @@
 
 .param tclk={speed > 0.5 ? 100n : 400n}
 
-* whole-circuit runs use the simulator's default tolerances; the block benches keep the tighter ones
+* simulator settings of every whole-circuit run
+* The block benches keep reltol 1e-4. Here the default 1e-3 holds the decisions to well under a millivolt at the
+* summer, and the time step is capped at a twentieth of the clock so that the flat parts of each phase still
+* carry a few points.
 .options method=gear reltol=1e-3
+.param tstep={tclk/100} tmaxstep={tclk/20}
 
 * supply ramps from zero and runs start without an operating point, so no latch or floating node has to be resolved
 vvdd vddsrc 0 pwl(0 0 {tramp} {vdd})

@@ -10,7 +10,9 @@ vinn innsrc 0 {vcm - 0.1}
 rinn innsrc inn 1k
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(vdd) v(vrefp) v(vrefn) i(vvdd) i(vvrefp) i(vvrefn)
-.tran {tclk/100} {145.2*tclk} 0 {tclk/50} uic
+.save v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1) v(xdut.ph2)
+.save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+.tran {tstep} {145.2*tclk} 0 {tmaxstep} uic
 
 .control
 * keep the analog time-step control that the XSPICE bridges would otherwise tighten sevenfold
@@ -28,5 +30,14 @@ let dout2 = v(dout2)
 let vdd = v(vdd)
 let vrefp = v(vrefp)
 let vrefn = v(vrefn)
-wrdata modulator_dc.txt clk dout0 dout1 dout2 vdd vrefp vrefn ivdd irefp irefn
+let u = v(inp) - v(inn)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let sel0 = v(xdut.sel0)
+let sel1 = v(xdut.sel1)
+let sel2 = v(xdut.sel2)
+let sel3 = v(xdut.sel3)
+wrdata modulator_dc.txt clk dout0 dout1 dout2 vdd vrefp vrefn ivdd irefp irefn u x1 x2 ph1 ph2 sel0 sel1 sel2 sel3
 .endc

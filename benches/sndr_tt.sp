@@ -11,7 +11,7 @@ vinn innsrc 0 sin({vcm} -0.2 {fin})
 rinn innsrc inn 1k
 
 .save v(clk) v(dout0) v(dout1) v(dout2)
-.tran {tclk/100} {1041.2*tclk} 0 {tclk/50} uic
+.tran {tstep} {1041.2*tclk} 0 {tmaxstep} uic
 
 .control
 * keep the analog time-step control that the XSPICE bridges would otherwise tighten sevenfold

@@ -10,7 +10,7 @@ vinn innsrc 0 {vcm}
 rinn innsrc inn 1k
 
 .save v(clk) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran {tclk/100} {80.2*tclk} 0 {tclk/50} uic
+.tran {tstep} {80.2*tclk} 0 {tmaxstep} uic
 
 .control
 * keep the analog time-step control that the XSPICE bridges would otherwise tighten sevenfold

@@ -6,6 +6,10 @@ from .waveform import MeasurementError
 
 FULL_SCALE = 0.8
 STEP = 0.4
+THRESHOLDS = np.array([-0.6, -0.2, 0.2, 0.6])
+
+# summer weights of u, x1 and x2 on the loop scale
+WEIGHTS = (1.0, 4.0, 1.0)
 
 
 def codes_from_bits(bits, vdd):
@@ -25,6 +29,47 @@ def codes_from_bits(bits, vdd):
 def levels(codes):
     """Loop-scale DAC level of each code, v = 0.4 (DOUT - 2)."""
     return STEP * (np.asarray(codes, dtype=float) - 2)
+
+
+def loop_input(u, x1, x2):
+    """Quantizer input on the loop scale from the held input and integrator outputs."""
+    return WEIGHTS[0] * np.asarray(u, dtype=float) + WEIGHTS[1] * np.asarray(x1, dtype=float) \
+        + WEIGHTS[2] * np.asarray(x2, dtype=float)
+
+
+def decision_error_v(y, codes):
+    """Largest distance by which a quantizer input lay outside the interval of the code decided for it."""
+    y = np.asarray(y, dtype=float)
+    codes = np.asarray(codes)
+    if y.shape != codes.shape or y.size == 0:
+        raise MeasurementError("one quantizer input is needed for each code")
+    if np.any((codes < 0) | (codes > 4)) or np.any(codes != np.round(codes)):
+        raise MeasurementError("a code is outside 0..4")
+    edges = np.concatenate(([-np.inf], THRESHOLDS, [np.inf]))
+    codes = codes.astype(int)
+    beyond = np.maximum(edges[codes] - y, y - edges[codes + 1])
+    return float(max(beyond.max(), 0.0))
+
+
+def sel_counts(minima, maxima, vdd):
+    """SEL lines high through each PH2, or -1 where a line moved or sat between the logic levels."""
+    minima = np.asarray(minima, dtype=float)
+    maxima = np.asarray(maxima, dtype=float)
+    if minima.shape != maxima.shape or minima.ndim != 2 or minima.shape[0] != 4:
+        raise MeasurementError("the lowest and highest level of four SEL lines are needed for each PH2")
+    high = minima > 0.8 * vdd
+    low = maxima < 0.2 * vdd
+    steady = (high | low).all(axis=0)
+    return np.where(steady, high.sum(axis=0), -1)
+
+
+def sel_mismatch_clocks(counts, codes):
+    """Clocks whose SEL count in PH2 differs from the output code."""
+    counts = np.asarray(counts)
+    codes = np.asarray(codes)
+    if counts.shape != codes.shape or counts.size == 0:
+        raise MeasurementError("one SEL count is needed for each code")
+    return int(np.count_nonzero(counts != codes))
 
 
 def window(record, first, last):

@@ -11,6 +11,9 @@ from .waveform import MeasurementError, crossings, read_table, sample
 
 QUARTER_SCALE = 0.2
 
+# first clock whose SEL and decision are checked; reset is released in clock 2
+CHECKED_FROM = 4
+
 
 def clock_falls(table, vdd):
     """Falling edges of CLK, one per clock; the first clock rises at half a period."""
@@ -27,14 +30,58 @@ def output_codes(table, vdd, clocks):
     return metrics.codes_from_bits(bits, vdd)
 
 
+def phase_after(edges, instants, name):
+    """First edge of a phase after each instant."""
+    index = np.searchsorted(edges, instants, side="right")
+    if index.size and index.max() >= edges.size:
+        raise MeasurementError(f"no {name} edge after {instants[index >= edges.size][0]:.4g} s")
+    return edges[index]
+
+
+def loop_checks(table, vdd, clocks, first):
+    """SEL against DOUT in each PH2, and how far each decision lay from its nominal interval."""
+    time = table["time"]
+    falls = clock_falls(table, vdd)[:clocks]
+    codes = output_codes(table, vdd, clocks)
+
+    # PH2 of decision k follows the k-th CLK fall
+    starts = phase_after(crossings(time, table["ph2"], vdd / 2, rising=True), falls, "PH2 rise")
+    ends = phase_after(crossings(time, table["ph2"], vdd / 2, rising=False), starts, "PH2 fall")
+    minima = np.empty((4, clocks))
+    maxima = np.empty((4, clocks))
+    for line in range(4):
+        values = table[f"sel{line}"]
+        for clock, (start, end) in enumerate(zip(starts, ends)):
+            inside = values[(time > start) & (time < end)]
+            edges = np.interp([start, end], time, values)
+            minima[line, clock] = min(edges.min(), inside.min(initial=np.inf))
+            maxima[line, clock] = max(edges.max(), inside.max(initial=-np.inf))
+    counts = metrics.sel_counts(minima, maxima, vdd)
+
+    # the comparators decide on what the summer held at PH1's end, which comes just after the CLK fall
+    guard = 0.1 * np.median(np.diff(falls))
+    held = phase_after(crossings(time, table["ph1"], vdd / 2, rising=False), falls - guard, "PH1 fall")
+    y = metrics.loop_input(*(sample(time, table[name], held) for name in ("u", "x1", "x2")))
+    return {
+        "sel_mismatch_clocks": metrics.sel_mismatch_clocks(counts[first - 1:], codes[first - 1:]),
+        "decision_error_v": metrics.decision_error_v(y[first - 1:], codes[first - 1:]),
+    }
+
+
+LOOP_COLUMNS = ["u", "x1", "x2", "ph1", "ph2", "sel0", "sel1", "sel2", "sel3"]
+
+
 def modulator_dc(folder, vdd, period):
     table = read_table(Path(folder) / "modulator_dc.txt",
-                       ["time", "clk", "dout0", "dout1", "dout2", "vdd", "vrefp", "vrefn", "ivdd", "irefp", "irefn"])
+                       ["time", "clk", "dout0", "dout1", "dout2", "vdd", "vrefp", "vrefn", "ivdd", "irefp", "irefn"]
+                       + LOOP_COLUMNS)
     codes = output_codes(table, vdd, 144)
     error = metrics.code_error_pct(codes, QUARTER_SCALE, 17, 144)
     pairs = [(table["vdd"], table["ivdd"]), (table["vrefp"], table["irefp"]), (table["vrefn"], table["irefn"])]
     power = metrics.mean_power(table["time"], pairs, 16.5 * period, 144.5 * period)
-    return {"code_error_pct": error, "power_mw": power * 1e3, "mean_code": codes[16:144].mean()}
+    figures = {"code_error_pct": error, "power_mw": power * 1e3, "mean_code": codes[16:144].mean()}
+    figures.update(loop_checks(table, vdd, 144, CHECKED_FROM))
+    return figures
 
 
 def int1_step(folder, vdd, period):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import metrics
+from . import metrics, post
 from .waveform import MeasurementError, crossings, read_table, sample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,8 +25,9 @@ rinp inpsrc inp 1k
 vinn innsrc 0 sin({{vcm}} -0.2 {{fin}})
 rinn innsrc inn 1k
 
-.save v(clk) v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n)
-.tran {{tclk/100}} {{{stop}*tclk}} 0 {{tclk/50}} uic
+.save v(clk) v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(xdut.ph1) v(xdut.ph2) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+.tran {{tstep}} {{{stop}*tclk}} 0 {{tmaxstep}} uic
 
 .control
 * keep the analog time-step control that the XSPICE bridges would otherwise tighten sevenfold
@@ -39,9 +40,15 @@ let u = v(inp) - v(inn)
 let dout0 = v(dout0)
 let dout1 = v(dout1)
 let dout2 = v(dout2)
-let ph1 = v(xdut.ph1)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
-wrdata modulator_sine.txt clk u dout0 dout1 dout2 ph1 x1
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let sel0 = v(xdut.sel0)
+let sel1 = v(xdut.sel1)
+let sel2 = v(xdut.sel2)
+let sel3 = v(xdut.sel3)
+wrdata modulator_sine.txt clk dout0 dout1 dout2 u x1 x2 ph1 ph2 sel0 sel1 sel2 sel3
 .endc
 """
 
@@ -81,7 +88,7 @@ def simulate(folder, header, netlist, speed):
 
 
 def measure(folder, vdd, period):
-    table = read_table(folder / "modulator_sine.txt", ["time", "clk", "u", "dout0", "dout1", "dout2", "ph1", "x1"])
+    table = read_table(folder / "modulator_sine.txt", ["time", "clk", "dout0", "dout1", "dout2"] + post.LOOP_COLUMNS)
     time = table["time"]
     ends = crossings(time, table["ph1"], vdd / 2, rising=False)
     ends = ends[ends > period / 2]
@@ -89,11 +96,13 @@ def measure(folder, vdd, period):
         raise MeasurementError(f"{ends.size} PH1 phases in a record that needs {CLOCKS}")
     held = sample(time, table["x1"], ends[:CLOCKS])
     inside = (time >= (FIRST - 0.5) * period) & (time <= ends[CLOCKS - 1])
-    return {
+    figures = {
         "int1_peak_pct": metrics.peak_pct(held, FIRST, CLOCKS),
         "int1_glitch_pct": np.abs(table["x1"][inside]).max() / metrics.FULL_SCALE * 100,
         "int1_rms_v": np.sqrt(np.mean(metrics.window(held, FIRST, CLOCKS) ** 2)),
     }
+    figures.update(post.loop_checks(table, vdd, CLOCKS, post.CHECKED_FROM))
+    return figures
 
 
 def main():

@@ -1,17 +1,17 @@
 * DWA pointer through d_cosim
 
-.subckt dwa THERM0 THERM1 THERM2 THERM3 PH1 CLK RST_N SEL0 SEL1 SEL2 SEL3 DOUT0 DOUT1 DOUT2 VDD VSS
+.subckt dwa THERM0 THERM1 THERM2 THERM3 PH1 PH2 CLK RST_N SEL0 SEL1 SEL2 SEL3 DOUT0 DOUT1 DOUT2 VDD VSS
 
 * sense inputs like a logic gate
 * The input bridge switches at 30 % and 70 % of the supply, so an edge through mid-supply gives one event; without
 * this hysteresis a comparator decision once stopped the run with a time step too small. It takes 20 ps.
-asense [%vd(THERM3 VSS) %vd(THERM2 VSS) %vd(THERM1 VSS) %vd(THERM0 VSS) %vd(PH1 VSS) %vd(CLK VSS) %vd(RST_N VSS)]
-+ [dtherm3 dtherm2 dtherm1 dtherm0 dph1 dclk drst_n] dwa_sense
+asense [%vd(THERM3 VSS) %vd(THERM2 VSS) %vd(THERM1 VSS) %vd(THERM0 VSS) %vd(PH1 VSS) %vd(PH2 VSS) %vd(CLK VSS) %vd(RST_N VSS)]
++ [dtherm3 dtherm2 dtherm1 dtherm0 dph1 dph2 dclk drst_n] dwa_sense
 .model dwa_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
 
 * pointer logic in Icarus
 * Vectors map MSB first. The 100 ps output delay stands for the synthesised logic.
-alogic [dtherm3 dtherm2 dtherm1 dtherm0 dph1 dclk drst_n]
+alogic [dtherm3 dtherm2 dtherm1 dtherm0 dph1 dph2 dclk drst_n]
 + [dsel3 dsel2 dsel1 dsel0 ddout2 ddout1 ddout0] dwa_logic
 .model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa.vvp"] delay=100p
 

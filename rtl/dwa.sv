@@ -4,6 +4,7 @@
 module dwa (
     input  logic [3:0] therm,
     input  logic       ph1,
+    input  logic       ph2,
     input  logic       clk,
     input  logic       rst_n,
     output logic [3:0] sel,
@@ -11,9 +12,12 @@ module dwa (
 );
 
     logic [2:0] count;
+    logic [2:0] used;
     logic [1:0] ptr;
+    logic [1:0] start;
     logic [3:0] run;
     logic [7:0] shifted;
+    logic [3:0] rotated;
 
     // count the comparators that fired
     always_comb begin
@@ -34,14 +38,34 @@ module dwa (
     end
 
     assign shifted = {4'b0000, run} << ptr;
-    assign sel = shifted[3:0] | shifted[7:4];
+    assign rotated = shifted[3:0] | shifted[7:4];
 
-    // advance the pointer by the decision just used
+    // hold the selection through PH2
+    // The comparators reset a few ns into PH2 and their outputs may move then, so SEL, the pointer and DOUT
+    // take the decision only while PH2 is low and keep it from PH2's rise.
+    always_latch begin
+        if (!ph2)
+            sel = rotated;
+    end
+
+    // take the decision and the pointer at PH2's rise, advance at PH1's rise
+    // Each register loads a value that no edge of its own phase changes, so an edge that the logic sees twice
+    // (the input bridge passes an unknown level while a phase crosses its band) loads the same value twice.
+    always_ff @(posedge ph2 or negedge rst_n) begin
+        if (!rst_n) begin
+            used <= 3'd0;
+            start <= 2'd0;
+        end else begin
+            used <= count;
+            start <= ptr;
+        end
+    end
+
     always_ff @(posedge ph1 or negedge rst_n) begin
         if (!rst_n)
             ptr <= 2'd0;
         else
-            ptr <= ptr + count[1:0];
+            ptr <= start + used[1:0];
     end
 
     // register the output level
@@ -49,7 +73,7 @@ module dwa (
         if (!rst_n)
             dout <= 3'd0;
         else
-            dout <= count;
+            dout <= used;
     end
 
 endmodule

@@ -202,3 +202,31 @@ def test_mean_power_refuses_a_window_outside_the_record():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasurementError, match="outside"):
         metrics.mean_power(time, [(time, time)], 0.5, 2)
+
+
+def test_loop_input_weights_the_summer_inputs():
+    assert metrics.loop_input(0.1, 0.05, 0.02) == pytest.approx(0.1 + 4 * 0.05 + 0.02)
+
+
+def test_decision_error_is_the_distance_beyond_the_decided_interval():
+    codes = np.array([0, 1, 2, 3, 4])
+    assert metrics.decision_error_v(np.array([-0.9, -0.4, 0.1, 0.3, 0.7]), codes) == 0.0
+    for first, second in ((0.08, 0.03), (0.03, 0.08)):
+        y = np.array([-0.6 + first, -0.4, 0.2 + second, 0.3, 0.7])
+        assert metrics.decision_error_v(y, codes) == pytest.approx(0.08)
+
+
+def test_decision_error_refuses_bad_codes():
+    with pytest.raises(MeasurementError):
+        metrics.decision_error_v(np.zeros(3), np.array([0, 5, 1]))
+    with pytest.raises(MeasurementError):
+        metrics.decision_error_v(np.zeros(3), np.array([0, 1]))
+
+
+def test_sel_counts_mark_a_moving_line():
+    minima = np.array([[1.2, 1.2, 0.0], [0.0, 1.2, 0.0], [0.0, 0.6, 0.0], [0.0, 0.0, 0.0]])
+    maxima = np.array([[1.2, 1.2, 1.2], [0.0, 1.2, 0.0], [0.0, 0.6, 0.0], [0.0, 0.0, 0.0]])
+    assert list(metrics.sel_counts(minima, maxima, 1.2)) == [1, -1, -1]
+    assert metrics.sel_mismatch_clocks([1, -1, 0], [1, 2, 0]) == 1
+    with pytest.raises(MeasurementError):
+        metrics.sel_counts(minima[:3], maxima[:3], 1.2)

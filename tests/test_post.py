@@ -28,6 +28,26 @@ def dout_waves(time, codes):
     return {f"dout{bit}": ((value >> bit) & 1) * VDD for bit in range(3)}
 
 
+CENTRES = np.array([-0.8, -0.4, 0.0, 0.4, 0.8])
+
+
+def loop_waves(time, codes, y=None):
+    # decision k follows the CLK fall at k periods: PH1 ends 0.5 ns later, PH2 runs from 4 ns to 0.5 ns past the rise
+    codes = np.asarray(codes)
+    y = CENTRES[codes] if y is None else np.asarray(y, dtype=float)
+    position = time / PERIOD
+    ph1 = np.where((position % 1 > 0.53) | (position % 1 < 0.005), VDD, 0.0) * (time > 0.6 * PERIOD)
+    ph2 = np.where((position % 1 > 0.04) & (position % 1 < 0.505), VDD, 0.0) * (time > PERIOD)
+
+    # what the summer holds around each decision, and the SEL lines from one fall to the next
+    held = np.clip(np.floor(position + 0.5).astype(int) - 1, 0, codes.size - 1)
+    clock = np.clip(np.floor(position).astype(int) - 1, 0, codes.size - 1)
+    waves = {"u": 0.2 * y[held], "x1": 0.2 * y[held], "x2": 0.0 * time, "ph1": ph1, "ph2": ph2}
+    for line in range(4):
+        waves[f"sel{line}"] = np.where(codes[clock] > line, VDD, 0.0)
+    return waves
+
+
 def test_output_codes_read_each_decision_once(tmp_path):
     codes = np.arange(150) % 5
     time = np.arange(0, 151 * PERIOD, PERIOD / 50)
@@ -49,10 +69,12 @@ def test_modulator_dc_figures(tmp_path):
     write(tmp_path / "modulator_dc.txt", {
         "time": time, "clk": clock_wave(time), **dout_waves(time, codes),
         "vdd": 1.2 * flat, "vrefp": 1.0 * flat, "vrefn": 0.2 * flat,
-        "ivdd": 1e-3 * flat, "irefp": 25e-6 * flat, "irefn": -25e-6 * flat})
+        "ivdd": 1e-3 * flat, "irefp": 25e-6 * flat, "irefn": -25e-6 * flat, **loop_waves(time, codes)})
     figures = post.modulator_dc(tmp_path, VDD, PERIOD)
     assert figures["code_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["power_mw"] == pytest.approx(1.2 + 0.025 - 0.005, rel=1e-6)
+    assert figures["sel_mismatch_clocks"] == 0
+    assert figures["decision_error_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_modulator_dc_sees_an_offset(tmp_path):
@@ -61,13 +83,75 @@ def test_modulator_dc_sees_an_offset(tmp_path):
     flat = np.ones_like(time)
     write(tmp_path / "modulator_dc.txt", {
         "time": time, "clk": clock_wave(time), **dout_waves(time, codes),
-        "vdd": flat, "vrefp": flat, "vrefn": flat, "ivdd": flat, "irefp": flat, "irefn": flat})
+        "vdd": flat, "vrefp": flat, "vrefn": flat, "ivdd": flat, "irefp": flat, "irefn": flat,
+        **loop_waves(time, codes)})
     assert post.modulator_dc(tmp_path, VDD, PERIOD)["code_error_pct"] == pytest.approx(25.0)
 
 
 def test_modulator_dc_refuses_a_missing_record(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
         post.modulator_dc(tmp_path, VDD, PERIOD)
+
+
+def loop_table(codes, y=None):
+    time = np.arange(0, (len(codes) + 1.2) * PERIOD, PERIOD / 200)
+    return {"time": time, "clk": clock_wave(time), **dout_waves(time, codes), **loop_waves(time, codes, y)}
+
+
+def test_loop_checks_count_a_sel_line_that_moves_inside_ph2():
+    codes = np.tile([1, 3, 2, 0, 4], 8)
+    table = loop_table(codes)
+    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 0
+
+    # decision 9 (code 0): SEL0 rises 20 ns into its PH2, as a reset kick would make it
+    assert codes[8] == 0
+    flip = (table["time"] > 9.24 * PERIOD) & (table["time"] < 10 * PERIOD)
+    table["sel0"] = np.where(flip, VDD, table["sel0"])
+    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 1
+
+
+def test_loop_checks_ignore_sel_moving_outside_ph2():
+    codes = np.tile([1, 3, 2, 0, 4], 8)
+    table = loop_table(codes)
+
+    # every SEL line high through PH1 of clock 12, which the DAC never sees
+    ph1_only = (table["time"] > 12.6 * PERIOD) & (table["time"] < 13.02 * PERIOD)
+    for line in range(4):
+        table[f"sel{line}"] = np.where(ph1_only, VDD, table[f"sel{line}"])
+    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 0
+
+
+def test_loop_checks_count_a_wrong_sel_count():
+    codes = np.tile([1, 3, 2, 0, 4], 8)
+    table = loop_table(codes)
+
+    # SEL3 high through decision 5 (code 4) changes nothing, through decision 8 (code 2) it adds a line
+    assert (codes[4], codes[7]) == (4, 2)
+    table["sel3"] = np.where((table["time"] > 5 * PERIOD) & (table["time"] < 6 * PERIOD), VDD, table["sel3"])
+    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 0
+    table["sel3"] = np.where((table["time"] > 8 * PERIOD) & (table["time"] < 9 * PERIOD), VDD, table["sel3"])
+    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 1
+
+
+def test_loop_checks_read_the_decision_distance_at_the_end_of_ph1():
+    codes = np.tile([1, 3, 2, 0, 4], 8)
+    for first, second in ((0.15, 0.05), (0.05, 0.15)):
+        y = CENTRES[codes]
+        # decision 10 is 3 on 0.6 + first, decision 20 is 1 on -0.2 + second
+        y[9] = 0.6 + first
+        y[19] = -0.2 + second
+        codes_here = codes.copy()
+        codes_here[9], codes_here[19] = 3, 1
+        table = loop_table(codes_here, y)
+        assert post.loop_checks(table, VDD, 39, 4)["decision_error_v"] == pytest.approx(0.15, rel=1e-6)
+
+
+def test_loop_checks_refuse_a_record_without_ph2():
+    codes = np.tile([1, 3, 2, 0, 4], 8)
+    table = loop_table(codes)
+    table["ph2"] = 0 * table["ph2"]
+    with pytest.raises(MeasurementError, match="PH2"):
+        post.loop_checks(table, VDD, 39, 4)
 
 
 def phases(time, stretched):
@@ -133,8 +217,10 @@ def test_sine_peak_reads_x1_at_the_end_of_ph1(tmp_path):
     # x1 holds 0.1 V while PH1 is high and dips to -0.3 V in PH2; only the held value counts
     x1 = np.where(ph1 > 0, 0.1, -0.3)
     x1[(time > 100.5 * PERIOD) & (time < 100.98 * PERIOD)] = 0.2
-    write(tmp_path / "modulator_sine.txt", {"time": time, "clk": clock_wave(time), "u": 0 * time,
-                                            "dout0": 0 * time, "dout1": 0 * time, "dout2": 0 * time, "ph1": ph1, "x1": x1})
+    codes = np.full(258, 2)
+    loop = loop_waves(time, codes)
+    loop.update({"u": 0 * time, "ph1": ph1, "x1": x1})
+    write(tmp_path / "modulator_sine.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, codes), **loop})
     figures = sine.measure(tmp_path, VDD, PERIOD)
     assert figures["int1_peak_pct"] == pytest.approx(25.0, rel=1e-3)
     assert figures["int1_glitch_pct"] == pytest.approx(37.5, rel=1e-3)
