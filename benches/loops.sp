@@ -158,6 +158,13 @@ RCM3 c3 xota3.cmc 1e8
 BCM4 c4 0 V = v(vbn) + 10 * ((v(o4p) + v(o4n)) / 2 - v(vcm))
 RCM4 c4 xota4.cmc 1e8
 
+* Start the operating point at the levels the holds set. From zero it diverged, and at
+* ss_cold ngspice fell back to a 10 us transient that leaves the holds far from settled.
+.nodeset v(o1p)={vcm} v(o1n)={vcm} v(o2p)={vcm} v(o2n)={vcm}
++ v(o3p)={vcm} v(o3n)={vcm} v(o4p)={vcm} v(o4n)={vcm}
++ v(s1p)={vcmi} v(s1n)={vcmi} v(s2p)={vcmi} v(s2n)={vcmi}
++ v(s3p)={vcmi} v(s3n)={vcmi} v(s4p)={vcmi} v(s4n)={vcmi}
+
 .control
 set num_threads=1
 
