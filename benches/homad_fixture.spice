@@ -9,14 +9,17 @@
 .param tclk={speed > 0.5 ? 100n : 400n}
 
 * simulator settings of every whole-circuit run
-* The block benches keep reltol 1e-4. Here the default 1e-3 holds the decisions to well under a millivolt at the
-* summer, and the time step is capped at a twentieth of the clock so that the flat parts of each phase still
-* carry a few points.
-.options method=gear reltol=1e-3
+* Trapezoidal integration needs about two thirds of the Newton iterations of gear here. cshunt and rshunt put
+* 0.01 fF and 1 TOhm on every node, so no node floats or is left without charge. The step is capped at a
+* twentieth of the clock, and the block benches keep reltol 1e-4.
+.options method=trap xmu=0.45 reltol=3e-4 cshunt=1e-17 rshunt=1e12
 .param tstep={tclk/100} tmaxstep={tclk/20}
 
 * supply ramps from zero and runs start without an operating point, so no latch or floating node has to be resolved
-vvdd vddsrc 0 pwl(0 0 {tramp} {vdd})
+* The ramp has eight corners, each a breakpoint, because a single straight ramp let the step grow past the point
+* where the gates turn on at ss_cold, and the solver stopped there.
+vvdd vddsrc 0 pwl(0 0 {tramp/8} {vdd/8} {tramp/4} {vdd/4} {3*tramp/8} {3*vdd/8} {tramp/2} {vdd/2}
++ {5*tramp/8} {5*vdd/8} {3*tramp/4} {3*vdd/4} {7*tramp/8} {7*vdd/8} {tramp} {vdd})
 rvdd vddsrc vdd 0.1
 cvdd vdd 0 10n
 

@@ -18,6 +18,8 @@ rinn innsrc inn 1k
 * keep the analog time-step control that the XSPICE bridges would otherwise tighten sevenfold
 set xtrtol=7
 run
+* print the solver's own counters for the CPU cost of a clock
+rusage all
 set wr_singlescale
 set wr_vecnames
 let ivdd = -i(vvdd)

@@ -10,10 +10,12 @@ asense [%vd(THERM3 VSS) %vd(THERM2 VSS) %vd(THERM1 VSS) %vd(THERM0 VSS) %vd(PH1 
 .model dwa_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
 
 * pointer logic in Icarus
-* Vectors map MSB first. The 100 ps output delay stands for the synthesised logic.
+* Vectors map MSB first. The 1 ns output delay stands for the synthesised logic and is what its therm-to-sel path
+* must meet. A shorter delay leaves the analog solver too little room after a logic event and ended runs with a
+* time reversal in the Icarus link.
 alogic [dtherm3 dtherm2 dtherm1 dtherm0 dph1 dph2 dclk drst_n]
 + [dsel3 dsel2 dsel1 dsel0 ddout2 ddout1 ddout0] dwa_logic
-.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa.vvp"] delay=100p
+.model dwa_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa.vvp"] delay=1n
 
 * drive outputs to the rails
 * The output bridge ramps in 100 ps, about a loaded gate's edge.

@@ -48,15 +48,15 @@ the same for rising and falling inputs at 20 mV resolution.
 The first whole-circuit run at tt converged to the right mean code, but a quarter-scale input gave codes swinging from
 0 to 4 instead of alternating 2 and 3. A decision at y = 0.46 V came out above the 0.6 V threshold, and one at -0.46 V
 below -0.6 V. LATCH fell at CLK's rise, a few gate delays before PH2E opened the summer's top-plate reset, so the
-StrongARM reset kick stayed on the floating summing nodes into the next decision. LATCH is now the NOR of PH1, CLK and
-PH2 delayed by the non-overlap RC, so it rises as PH1 falls and falls about 3 ns into PH2, 43 ns before PH2E falls at tt
-(bench clkgen).
+StrongARM reset kick stayed on the floating summing nodes into the next decision. LATCH was then made the NOR of PH1,
+CLK and PH2 delayed by the non-overlap RC, so it rises as PH1 falls and falls about 3 ns into PH2, 43 ns before PH2E
+falls at tt (bench clkgen). The present clock generator keeps that timing (see the clock generator's redraw below).
 
 ## Early-phase lead across corners
 
 PH1E and PH2E must fall before PH1 and PH2. With gate delays alone their lead spread about 2:1 between ff_cold and
-ss_hot. An RC delay sensed by a NAND with tied inputs, with the early path built from the same gates as the late path,
-gives 0.50 ns at ff_cold and 1.00 ns at ss_cold (bench clkgen).
+ss_hot. In the first clock generator an RC delay sensed by a NAND with tied inputs gave 0.50 ns at ff_cold and 1.00 ns
+at ss_cold (bench clkgen). The present one takes the lead from a weak pull-up ahead of the late drivers.
 
 ## Reset of the int1_step bench
 
@@ -123,3 +123,45 @@ simulated clock costs about 7 s of CPU with gear integration: modulator_dc at tt
 beside five other runs. The CI run of commit 3778bab took 78 minutes on 8 cores, of which 4665 s were the specification
 check, against the specification's aim of 30 minutes. The 1041-clock sndr_tt run would need about 2 hours by itself, so
 it is stopped at its bench's 30 minutes in CI and is on the pending list, together with the CI time.
+
+## SEL followed the comparators' reset into PH2
+
+At ff_cold fast the SR latches of all four comparators flipped to 1 when LATCH fell 4.6 ns into PH2, and the first-cut
+pointer logic passed the thermometer code straight to SEL, so the DAC switched from -0.8 V to +0.8 V in the middle of an
+integration (held x1 86 % FS at that corner). The pointer logic now takes SEL through a latch that is transparent while
+PH2 is low and holds from PH2's rise, and it registers the count that the DAC used at PH2's rise, so the pointer and DOUT
+read the decision that the DAC used. modulator_dc and modulator_sine count the clocks whose SEL count in PH2 differs from
+DOUT (rows sel_hold_dc and sel_hold_sine, at most 0). The comparator's own latch is not yet immune to the reset; that
+comes with the comparator's revision.
+
+## Pointer advanced twice a clock through the bridge
+
+The input bridge reports an unknown level while an input crosses the band between 30 % and 70 % of the supply, so
+Icarus sees each phase edge as 0 to x and x to 1 and runs an always_ff on posedge twice. The first-cut pointer
+(`ptr <= ptr + count` at PH1's rise) advanced twice a clock. Its own dwa_cosim bench printed dwa_errors = 28 when run at
+tt on the first-cut commit, but no row held that figure. The pointer logic now loads, at each phase's rise, only values
+that no edge of the same phase changes (count and pointer at PH2's rise, the new pointer at PH1's rise), so a doubled
+edge loads the same value twice. dwa_cosim reads 0 errors at tt with a comparator flip held through PH2 of two clocks,
+and the project row dwa_cosim_errors now holds it.
+
+## Clock generator redrawn without resistors
+
+The first clock generator took its delays from four rppd resistors into MIM capacitors and used 34 kit cells
+(88 transistors). Runs that stopped with "timestep too small" at ss_cold slow stopped while its rppd delay nodes
+switched: a run saved at every node up to the stop (modulator_dc, trapezoidal integration, 1.00 us) showed the rppd
+delay node and its sensing NAND moving fastest. It was also a fifth of the devices that the solver evaluates at every
+iteration. The redrawn cell starts each phase from a ramp node charged through a long PMOS into a capacitor (a MIM
+for gap21, an NMOS gate for gap12, whose threshold narrows the spread over the corners) and discharged by the clock in
+one gate delay, and makes LATCH with a transistor NAND of PH1B, the inverted clock and PH2B into a 38 fF node. It has
+43 transistors and no resistor. Schematic figures (bench clkgen, fast speed; the slow speed reads the same gaps):
+
+| corner | gap12 (ns) | gap21 (ns) | PH1E lead (ns) | PH2E lead (ns) | LATCH after PH1 (ns) | LATCH fall to PH2E fall (ns) |
+|---|---|---|---|---|---|---|
+| tt | 4.84 | 2.78 | 0.73 | 0.72 | 0.39 | 41.9 |
+| ff_cold | 3.24 | 1.71 | 0.51 | 0.51 | 0.24 | 44.7 |
+| ss_cold | 6.54 | 4.15 | 0.91 | 0.89 | 0.72 | 39.0 |
+| ss_hot | 7.60 | 4.67 | 1.07 | 1.04 | 0.68 | 37.1 |
+
+The decision gap at ss_hot (7.6 ns) is longer than the first cell's 5.7 ns and shortens PH2 there to 42.8 ns, still
+well above the worst settling time that int1_step measured on the first cut (30.9 ns at ss_cold). The DAC switch time constants of the same bench are
+within 1 % of the first cell's.
