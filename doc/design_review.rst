@@ -85,3 +85,72 @@ repository that covers it. Rows marked *later* name a part that is not built yet
      - The loops bench also probes both integrators in PH1 with their hold loads, and project rows hold those
        margins to 60 and 45 degrees.
      - loops (rows int1_pm_hold, int2_pm_hold)
+   * - Whole-circuit runs cost 3.7 CPU-s a clock alone and about 7 s in CI, so the 1041-clock sndr_tt cannot finish
+       and CI took 78 minutes.
+     - serious
+     - The clock generator lost its resistors and half its transistors, and trapezoidal integration needs about two
+       thirds of gear's iterations. A clock still costs about five CPU-seconds in CI, so the budget of 2.5 s is
+       not met and sndr_tt still cannot finish inside CI.
+     - CPU per clock from ngspice's counters in doc/design_notes.md; row main_sndr_tt (pending)
+   * - Whole-circuit runs stopped at the corners with "timestep too small" and d_cosim time reversals.
+     - serious
+     - One set of settings in the bench fixture, a 1 ns logic delay, a stepped supply ramp and no rppd in the
+       clock generator. Stops at the comparators' decisions remain; the comparator's revision must fix them.
+     - every whole-circuit bench at every corner and speed; doc/design_notes.md
+   * - Held x1 read 30.8 % FS at tt, because b1 = 0.5 leaves 25 % as the ideal bound.
+     - serious
+     - later: the revised loop (b1 = 1/3, summer 1 : 6 : 1.5). The runs now print decision_error_v.
+     - modulator_dc and modulator_sine (row int1_peak, pending)
+   * - At ff_cold fast the comparators' latches flipped when LATCH fell in PH2 and the DAC switched mid-integration.
+     - serious
+     - The pointer logic holds SEL from PH2's rise and registers the count it used; every whole-circuit bench
+       counts clocks whose SEL count in PH2 differs from DOUT. The latch that ignores the reset comes with the
+       comparator's revision.
+     - rows sel_hold_dc and sel_hold_sine; dwa_cosim (row dwa_cosim_errors)
+   * - Comparator offset of 8.2 mV at an effective k of 0.093 is 88 mV on the loop scale.
+     - serious
+     - later: comparators with output offset storage.
+     - later: thresholds with mismatch samples; model (row sndr)
+   * - The loops bench found no crossing at ss_cold fast.
+     - serious
+     - The operating point diverged from zero and ngspice fell back to a short transient. The bench now starts it at
+       the levels that its holds force, and every corner converges to a true operating point.
+     - loops at every corner and speed
+   * - The loops and ota benches copy the integrators' capacitor networks by hand.
+     - minor
+     - later: with the revised loop.
+     - loops, ota
+   * - The leaf schematics were written by a generator.
+     - minor
+     - The generator is removed and the schematics are the sources, each device with its reason beside it.
+     - cells/
+   * - The kit's standard-cell subcircuits reach the whole-circuit decks twice.
+     - minor
+     - None yet: signoff writes each kit cell once for every leaf that uses it. The definitions are identical.
+     - pending row kit_cells_once
+   * - A static threshold error puts a second harmonic in the band, so the sndr row fails one sample in two at
+       57 mV of loop-scale threshold sigma.
+     - serious
+     - later: output offset storage, loop-scale sigma at most 20 mV and tap error at most 2 mV.
+     - later: model (row sndr, three samples); thresholds with samples
+   * - A 4 mV offset by device area puts about 300 fF of gates on each summer node and lowers k to about 0.05.
+     - serious
+     - later: small input devices behind a preamplifier with offset storage.
+     - later: thresholds
+   * - int1_peak at ff_cold fast was not explained by threshold errors.
+     - serious
+     - The cause was the latch flip that reached SEL (above); decision_error_v and the SEL count are printed by
+       modulator_sine too.
+     - modulator_sine at every corner
+   * - The 2.5 s budget assumed trapezoidal integration and a run alone, while shared runs are slower.
+     - serious
+     - CPU per clock is read from ngspice's counters with the machine loaded as in CI; the budget is not met.
+     - doc/design_notes.md
+   * - At -2 dBFS x2 reaches 0.6 to 0.93 V with threshold errors; the 76 dB range sits at the ideal limit.
+     - minor
+     - Stretch rows gate nothing and are printed.
+     - later: model (rows peak_sndr, dynamic_range)
+   * - At quarter scale every other decision starts from almost no overdrive.
+     - minor
+     - later: the comparator bench is to print the decision time at 0.1 mV.
+     - later: comparator

@@ -33,47 +33,57 @@ The loop filter gives NTF = (1 - z^-1)^2 and STF = 1 with b1 = Cs1/Ci1 = 0.25 pF
 | summer | cells/summer.sch | C0, C1, C2 a side; bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |
 | comparator | cells/comparator.sch | StrongARM with signal and reference pairs, reference sampled onto 35 fF, skewed buffers into a NOR latch |
 | ladder | cells/ladder.sch | rppd string from VREFP to VREFN, four threshold taps and VCMI, each decoupled by MIM |
-| clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK, in kit standard cells |
+| clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK; each phase starts from a ramp node on a capacitor, with kit inverters as drivers and no resistor; 43 transistors |
 | integrator1 | netlist/integrator1.spice | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.5 pF, 1 pF output load, reset switches |
 | integrator2 | netlist/integrator2.spice | OTA, Cs2 0.25 pF, Ci2 0.125 pF, 0.49 pF output load, reset switches |
 | quantizer | netlist/quantizer.spice | ladder and four comparators |
-| dwa | rtl/dwa.sv, netlist/dwa.spice | pointer logic in Icarus through d_cosim, with its bridges and output inverters |
+| dwa | rtl/dwa.sv, netlist/dwa.spice | pointer logic in Icarus through d_cosim, with its bridges and output inverters; SEL is held from PH2's rise to the next decision |
 | homad | netlist/homad.spice | the modulator |
 
 The bridges of the pointer logic are the only ideal elements: the input bridge switches at 30 % and 70 % of VDD with
-20 ps of delay, the logic adds 100 ps, and the output bridges ramp in 100 ps into kit inverters.
+20 ps of delay, the logic adds 1 ns, and the output bridges ramp in 100 ps into kit inverters. The therm-to-sel path of
+the synthesised logic must meet that 1 ns, and SEL must settle inside the decision gap (3.24 ns at ff_cold, bench
+clkgen, schematic).
+
+The pointer logic takes the count of the decision at PH2's rise and holds SEL through PH2, so nothing that the
+comparators do while they reset in PH2 reaches the DAC. The pointer advances at PH1's rise, and DOUT is registered at
+CLK's rise.
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` on a clean clone of commit 3778bab (2026-12-20), at the
-four corners and both speeds, on schematics with estimated wire loads. After that commit only comments, documents, the
-pending list and the demo target changed, nothing that CI simulates or measures. No model figures exist yet.
+All figures below come from one run of `bash .ci/run` on a clean clone of commit e05d52d (2026-12-21), at the four
+corners and both speeds, on schematics with estimated wire loads. The commits after it change only documents, the
+pending list and the time limit of the sndr_tt bench, nothing that CI simulates or measures, and ngspice gives the
+same result for the same deck. No model figures exist yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | OTA DC gain | at least 60 dB | 65.3 dB | ss_hot, fast | met |
-| first integrator settling, fast | at most 45 ns | 30.9 ns | ss_cold | met |
-| first integrator settling, slow | at most 180 ns | 81.6 ns | ss_cold | met |
-| first integrator phase margin, PH2 | at least 60 deg | 66.6 deg | ff_cold, fast | open: no value at ss_cold, fast |
-| second integrator phase margin, PH2 | at least 45 deg | 72.0 deg | ff_cold, slow | open: no value at ss_cold, fast |
-| CMFB phase margin | at least 45 deg | 85.4 deg | ss_hot, slow | open: no value at ss_cold, fast |
-| first integrator phase margin, PH1 | at least 60 deg | 66.1 deg | ff_cold, fast | open: no value at ss_cold, fast |
-| second integrator phase margin, PH1 | at least 45 deg | 64.7 deg | ss_hot, fast | open: no value at ss_cold, fast |
-| start-up | at most 64 clocks | 31 clocks | ss_cold, fast | met |
-| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | tt, ss_hot | open: no value at three points |
-| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 86.2 % FS | ff_cold, fast | open: missed, no value at five points |
+| first integrator settling, fast | at most 45 ns | 31.2 ns | ss_cold | met |
+| first integrator settling, slow | at most 180 ns | 82.0 ns | ss_cold | met |
+| first integrator phase margin, PH2 | at least 60 deg | 66.6 deg | ff_cold, fast | met |
+| second integrator phase margin, PH2 | at least 45 deg | 72.0 deg | ff_cold, slow | met |
+| CMFB phase margin | at least 45 deg | 85.4 deg | ss_hot, slow | met |
+| first integrator phase margin, PH1 | at least 60 deg | 66.1 deg | ff_cold, fast | met |
+| second integrator phase margin, PH1 | at least 45 deg | 64.7 deg | ss_hot, fast | met |
+| start-up | at most 64 clocks | 31 clocks | ss_cold, fast | open: the run stopped at ss_hot, fast |
+| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | ss_hot | open: the run stopped at tt, fast |
+| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 39.1 % FS | ff_cold, slow | open: missed at ff_cold |
 | SNDR on transistors, 1024 clocks | at least 60 dB | none | tt | open: the run does not finish in CI |
 | comparator offset sigma, 30 samples | at most 12 mV | 8.18 mV | tt | met |
-| power, fast | at most 1.7 mW | 0.715 mW | tt | met |
-| power, slow | at most 0.5 mW | 0.219 mW | tt | met |
+| power, fast | at most 1.7 mW | none | tt | open: the run stopped at tt, fast |
+| power, slow | at most 0.5 mW | 0.218 mW | tt | met |
+| SEL steady through PH2, quarter scale | 0 clocks | 0 clocks | every point that ran | open: the run stopped at tt, fast |
+| SEL steady through PH2, band-edge sine | 0 clocks | 1 clock | ss_cold, slow | open: missed |
+| pointer logic through its bridges | 0 errors | 0 errors | every corner | met |
 
-The first integrator's held peak at tt is 30.8 % FS (fast) and 30.2 % FS (slow), and its waveform peak, which counts
-the kick at PH2's rise, is 39 % FS. The open rows and their reasons are in `signoff/pending`, and the solver stops
-behind the missing values are in doc/design_notes.md.
+The held peak of the first integrator is 29.8 % FS at tt slow and 29.3 % FS at tt fast, and 21.2 % to 23.8 % FS at
+the slow corners. Where a run stopped, ngspice reported "timestep too small" at a comparator decision. The open rows
+and their reasons are in `signoff/pending`, and the stops and the CPU cost of a clock are in doc/design_notes.md.
 
 ![Output spectrum at tt, fast](doc/spectrum_tt_fast.png)
 
-The plot is the output of the same CI run's modulator_sine bench at tt, fast (schematic), drawn by
+The plot is the output of the same CI run's modulator_sine bench at tt, fast (schematic, clocks 17 to 256), drawn by
 `python3 -m homad.spectrum`. The shaped quantization noise rises from the band edge (dashed) toward half the clock
 frequency.
 
@@ -97,7 +107,7 @@ HOMAD needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its
 sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`).
 
-Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (about 20 minutes of
+Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (about 30 to 40 minutes of
 CPU), and plot its output spectrum to `build/demo/spectrum.png`:
 
     make demo

@@ -165,3 +165,77 @@ one gate delay, and makes LATCH with a transistor NAND of PH1B, the inverted clo
 The decision gap at ss_hot (7.6 ns) is longer than the first cell's 5.7 ns and shortens PH2 there to 42.8 ns, still
 well above the worst settling time that int1_step measured on the first cut (30.9 ns at ss_cold). The DAC switch time constants of the same bench are
 within 1 % of the first cell's.
+
+## Solver stops at the comparators' decision
+
+With the clock generator redrawn, the stops that remain fall at a decision. A run saved at every node up to a stop
+(modulator_sine's input at tt slow, gear, stop at 2.0019 us, clock 5) shows the cause. LATCH rises, and within 0.25 ns
+the DA and DB nodes of all four StrongARMs fall from 1.2 V to 0.33 V while XA and XB start to regenerate. The solver
+reaches that point with steps of 70 to 90 ps, fails to converge, and cuts the step down to its floor. The tail device
+(4u/0.13u on the full LATCH swing) makes the integration phase far faster than the decision gap needs, and the
+regenerating nodes carry only a few femtofarads.
+
+Settings tried on the present circuit, each from the same decks (modulator_dc with its quarter-scale input, and a
+-6 dBFS in-band sine), tt unless named:
+
+| integration | reltol | other | run | result |
+|---|---|---|---|---|
+| trapezoidal | 1e-3 | | dc, slow, 145 clocks | stop at 402 ns, the first decision |
+| trapezoidal | 1e-3 | | dc, fast, 145 clocks | stop at clock 115, 2.2 ns after CLK fell |
+| trapezoidal | 1e-3 | | sine, slow, 1041 clocks | stop at clock 146, 2 ns after CLK fell |
+| trapezoidal | 1e-3 | xmu 0.45 | dc, slow, 145 clocks | stop at clock 63 |
+| trapezoidal | 1e-3 | xmu 0.45 | dc, fast, 125 clocks | completed |
+| trapezoidal | 1e-3 | xmu 0.45 | sine, slow, 150 clocks | completed |
+| gear | 1e-3 | xtrtol 7 | dc, fast, 125 clocks | stop at clock 35 |
+| gear | 1e-3 | xtrtol 7 | sine, slow, 150 clocks | stop at clock 5 |
+| gear | 1e-3 | xtrtol 12 | dc, slow, 145 clocks | stop at clock 30 |
+| gear | 1e-3 | xtrtol 12 | dc, fast, 125 clocks | stop at clock 44 |
+| trapezoidal | 3e-4 | | sine, slow, 8 clocks | passed the clock-5 stop of gear |
+
+A stop moves with any change to the circuit or the settings, because the loop is chaotic: the same stop at clock 5
+disappeared with a 2 ns logic delay, with bridges at half the supply, or with 10 fF on the comparator's nodes. So a
+short run that completes says little. The whole-circuit benches now use trapezoidal integration with xmu 0.45, which
+damps the ringing of stiff nodes, at reltol 3e-4. Runs still stop at single decisions (see the CI run below) until the comparator is redrawn with
+a tail sized for the gap and real capacitance on its regenerating nodes, which is part of its revision with the
+preamplifier.
+
+Each kit MIM capacitor carries a 55 mOhm series resistor, so its inner node has a time constant of femtoseconds.
+With that resistor left out of every cap_cmim (a diagnostic only, never the design) trapezoidal runs took 13 % fewer
+iterations at tt fast and passed the stop at 402 ns at tt slow.
+
+## CPU per clock, second round
+
+All figures are ngspice's own counters (`rusage all`, now printed by every whole-circuit bench), on this machine's
+8 cores, whole modulator on schematics. The CPU time of one Newton iteration grows with the load: 5.0 ms with about
+four runs sharing the cores, 7.4 ms with ten. So the same run costs up to half as much again in CI as alone.
+
+| circuit and settings | run | iterations a clock | accepted and rejected points a clock | CPU-s a clock |
+|---|---|---|---|---|
+| first cut: gear, reltol 1e-3, step cap T/50 | modulator_dc, tt fast, 30 clocks | 1534 | 242 and 77 | 9.2 (four runs) |
+| first cut: trapezoidal, reltol 1e-3, cshunt | modulator_dc, tt fast, 30 clocks | 949 | 157 and 31 | 5.6 (four runs) |
+| new clock generator: trapezoidal, reltol 1e-3 | modulator_dc, tt fast, 30 clocks | 778 | 129 and 28 | 5.7 (ten runs) |
+| new clock generator: gear, reltol 1e-3 | modulator_dc, tt fast, 30 clocks | 1153 | 178 and 61 | 6.8 (six to ten runs) |
+| new clock generator: trapezoidal, xmu 0.45, reltol 1e-3 | modulator_dc, tt fast, 125 clocks | 749 | | 4.1 (nine runs) |
+| as committed: trapezoidal, xmu 0.45, reltol 3e-4 | modulator_dc, tt slow, 145 clocks, CI run of commit e05d52d | 1245 | 206 and 72 | 9.2 (ten runs) |
+| as committed | modulator_dc, ff_cold fast, 145 clocks, same CI run | 1282 | 212 and 75 | 9.2 (ten runs) |
+
+Half the transistors of the clock generator went with its redraw, which saved about a fifth of the iterations of a
+clock and a tenth of the transistors that each iteration evaluates.
+The committed settings spend about 60 % more iterations than trapezoidal integration at reltol 1e-3, which stopped
+at decisions far more often. A clock therefore costs 8 to 9 CPU-s with the machine loaded as in CI, more than three
+times the budget of 2.5 s, and the 1041-clock sndr_tt would need about 2.5 hours. Most of the time goes into the PSP
+evaluation of every transistor at every iteration (a profile of a short run puts 70 % of it there), so the next steps
+are fewer and gentler events a clock, fewer transistors, and a comparator that the solver can follow with larger
+steps.
+
+## Whole-circuit runs of the CI run of commit e05d52d
+
+With the committed settings 23 of the 24 startup, modulator_dc and modulator_sine runs completed, and none reported a
+d_cosim time reversal. Two stopped with "timestep too small", each at a comparator decision: startup at ss_hot fast
+(clock 62) and modulator_dc at tt fast (clock 140). The sndr_tt runs were stopped by their bench's time limit.
+
+The SEL check found one real miss. At ss_cold slow (modulator_sine, clock 95) a near-metastable decision came less
+than 1 ns before PH2's rise, so the pointer logic, which answers 1 ns after its input, raised SEL0 0.7 ns into PH2.
+The DAC unit then settled to its reference well inside PH2, so the conversion hardly noticed, but the timing budget of
+the gap (decision, then 1 ns of logic, then the SEL drivers) does not hold for such a decision. The comparator's
+revision must bound its decision time at 0.1 mV of overdrive at ss_cold, as the plan asks.
