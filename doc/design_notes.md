@@ -241,5 +241,5 @@ the gap (decision, then 1 ns of logic, then the SEL drivers) does not hold for s
 revision must bound its decision time at 0.1 mV of overdrive at ss_cold, as the plan asks.
 
 The same run noted that an operating point of the comparator bench converged only through ngspice's transient
-fallback, as the loops bench's had at ss_cold. Its offsets (8.18 mV sigma over the 30 samples) are taken from
-transients that start after that point, but the bench's operating point is to be mended with the comparator.
+fallback, as the loops bench's had at ss_cold. Its offsets (8.18 mV sigma over the 30 samples) are read from
+transients that start from that point, and the bench's operating point is to be mended with the comparator.
