@@ -232,7 +232,9 @@ steps.
 
 With the committed settings 23 of the 24 startup, modulator_dc and modulator_sine runs completed, and none reported a
 d_cosim time reversal. Two stopped with "timestep too small", each at a comparator decision: startup at ss_hot fast
-(clock 62) and modulator_dc at tt fast (clock 140). The sndr_tt runs were stopped by their bench's time limit.
+(clock 62) and modulator_dc at tt fast (clock 140). The sndr_tt runs were stopped by their bench's time limit. Outside CI, sndr_tt at tt with the same settings
+(signoff sim, both speeds at once beside other runs) had not finished either speed after 110 minutes, so there is no
+transistor SNDR figure for this circuit yet.
 
 The SEL check found one real miss. At ss_cold slow (modulator_sine, clock 95) a near-metastable decision came less
 than 1 ns before PH2's rise, so the pointer logic, which answers 1 ns after its input, raised SEL0 0.7 ns into PH2.
