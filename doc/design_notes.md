@@ -169,7 +169,7 @@ within 1 % of the first cell's.
 ## Solver stops at the comparators' decision
 
 With the clock generator redrawn, the stops that remain fall at a decision. A run saved at every node up to a stop
-(modulator_sine's input at tt slow, gear, stop at 2.0019 us, clock 5) shows the cause. LATCH rises, and within 0.25 ns
+(the -6 dBFS in-band sine of sndr_tt at tt slow, gear, stop at 2.0019 us, clock 5) shows the cause. LATCH rises, and within 0.25 ns
 the DA and DB nodes of all four StrongARMs fall from 1.2 V to 0.33 V while XA and XB start to regenerate. The solver
 reaches that point with steps of 70 to 90 ps, fails to converge, and cuts the step down to its floor. The tail device
 (4u/0.13u on the full LATCH swing) makes the integration phase far faster than the decision gap needs, and the
@@ -193,7 +193,8 @@ Settings tried on the present circuit, each from the same decks (modulator_dc wi
 | trapezoidal | 3e-4 | | sine, slow, 8 clocks | passed the clock-5 stop of gear |
 
 A stop moves with any change to the circuit or the settings, because the loop is chaotic: the same stop at clock 5
-disappeared with a 2 ns logic delay, with bridges at half the supply, or with 10 fF on the comparator's nodes. So a
+disappeared with a 2 ns logic delay, with bridges at half the supply, or with ideal 10 fF capacitors on the
+comparator's nodes (a diagnostic). So a
 short run that completes says little. The whole-circuit benches now use trapezoidal integration with xmu 0.45, which
 damps the ringing of stiff nodes, at reltol 3e-4. Runs still stop at single decisions (see the CI run below) until the comparator is redrawn with
 a tail sized for the gap and real capacitance on its regenerating nodes, which is part of its revision with the
@@ -230,7 +231,7 @@ steps.
 
 ## Whole-circuit runs of the CI run of commit e05d52d
 
-With the committed settings 23 of the 24 startup, modulator_dc and modulator_sine runs completed, and none reported a
+With the committed settings 22 of the 24 startup, modulator_dc and modulator_sine runs completed, and none reported a
 d_cosim time reversal. Two stopped with "timestep too small", each at a comparator decision: startup at ss_hot fast
 (clock 62) and modulator_dc at tt fast (clock 140). The sndr_tt runs were stopped by their bench's time limit. Outside CI, sndr_tt at tt with the same settings
 (signoff sim, both speeds at once beside other runs) had not finished either speed after 110 minutes, so there is no
