@@ -89,8 +89,8 @@ repository that covers it. Rows marked *later* name a part that is not built yet
        and CI took 78 minutes.
      - serious
      - The clock generator lost its resistors and half its transistors, and trapezoidal integration needs about two
-       thirds of gear's iterations. A clock still costs about five CPU-seconds in CI, so the budget of 2.5 s is
-       not met and sndr_tt still cannot finish inside CI.
+       thirds of gear's iterations, but the tighter reltol that the decisions need spends that again. A clock
+       costs 8 to 9 CPU-s in CI, so the budget of 2.5 s is not met and sndr_tt still cannot finish inside CI.
      - CPU per clock from ngspice's counters in doc/design_notes.md; row main_sndr_tt (pending)
    * - Whole-circuit runs stopped at the corners with "timestep too small" and d_cosim time reversals.
      - serious
