@@ -246,3 +246,10 @@ revision must bound its decision time at 0.1 mV of overdrive at ss_cold, as the 
 The same run noted that an operating point of the comparator bench converged only through ngspice's transient
 fallback, as the loops bench's had at ss_cold. Its offsets (8.18 mV sigma over the 30 samples) are read from
 transients that start from that point, and the bench's operating point is to be mended with the comparator.
+
+## CI time
+
+`bash .ci/run` on a clean clone of commit fccf69b, with an empty HOME, took 4255 s (71 minutes) on 8 cores and ended
+SIGNOFF OPEN, with the same figures and the same two solver stops as the run of commit e05d52d. The specification
+check took 4241 s of it. The sndr_tt bench is stopped at 10 minutes there, so most of the time goes into the 24 other
+whole-circuit runs. The aim of 30 minutes stays on the pending list (ci_time).
