@@ -52,9 +52,10 @@ CLK's rise.
 ## Results
 
 All figures below come from one run of `bash .ci/run` on a clean clone of commit e05d52d (2026-12-21), at the four
-corners and both speeds, on schematics with estimated wire loads. The commits after it change only documents, the
-pending list and the time limit of the sndr_tt bench, nothing that CI simulates or measures, and ngspice gives the
-same result for the same deck. No model figures exist yet.
+corners and both speeds, on schematics with estimated wire loads. The commits after it change only documents, a
+comment, the pending list and the time limit of the sndr_tt bench, nothing that CI simulates or measures; the run of
+`bash .ci/run` on a clean clone of commit fccf69b gave the same figures, ended SIGNOFF OPEN and took 71 minutes. No
+model figures exist yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
