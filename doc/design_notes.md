@@ -56,7 +56,7 @@ falls at tt (bench clkgen). The present clock generator keeps that timing (see t
 
 PH1E and PH2E must fall before PH1 and PH2. With gate delays alone their lead spread about 2:1 between ff_cold and
 ss_hot. In the first clock generator an RC delay sensed by a NAND with tied inputs gave 0.50 ns at ff_cold and 1.00 ns
-at ss_cold (bench clkgen). The present one takes the lead from a weak pull-up ahead of the late drivers.
+at ss_cold (bench clkgen). The present one gets its lead time from a weak pull-up ahead of the late drivers.
 
 ## Reset of the int1_step bench
 
