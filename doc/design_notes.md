@@ -200,6 +200,10 @@ damps the ringing of stiff nodes, at reltol 3e-4. Runs still stop at single deci
 a tail sized for the gap and real capacitance on its regenerating nodes, which is part of its revision with the
 preamplifier.
 
+A tail of 1u in place of 4u (a diagnostic on the committed settings, modulator_dc at tt fast, 30 clocks) left the
+iterations unchanged at about 1250 a clock, and with reltol 1e-3 they were 800 a clock, so a gentler comparator only
+pays if it lets the runs go back to the looser tolerance without stopping.
+
 Each kit MIM capacitor carries a 55 mOhm series resistor, so its inner node has a time constant of femtoseconds.
 With that resistor left out of every cap_cmim (a diagnostic only, never the design) trapezoidal runs took 13 % fewer
 iterations at tt fast and passed the stop at 402 ns at tt slow.
