@@ -3,8 +3,9 @@
 .subckt dwa THERM0 THERM1 THERM2 THERM3 PH1 PH2 CLK RST_N SEL0 SEL1 SEL2 SEL3 DOUT0 DOUT1 DOUT2 VDD VSS
 
 * sense inputs like a logic gate
-* The input bridge switches at 30 % and 70 % of the supply, so an edge through mid-supply gives one event; without
-* this hysteresis a comparator decision once stopped the run with a time step too small. It takes 20 ps.
+* The input bridge reads 0 below 30 % of the supply and 1 above 70 %, with 20 ps of delay. A single threshold at
+* half the supply once stopped a run at a comparator decision. In between it reports an unknown level, so the logic
+* sees each edge twice (0 to x, x to 1) and its registers are written to load the same value both times.
 asense [%vd(THERM3 VSS) %vd(THERM2 VSS) %vd(THERM1 VSS) %vd(THERM0 VSS) %vd(PH1 VSS) %vd(PH2 VSS) %vd(CLK VSS) %vd(RST_N VSS)]
 + [dtherm3 dtherm2 dtherm1 dtherm0 dph1 dph2 dclk drst_n] dwa_sense
 .model dwa_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
