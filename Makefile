@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl demo test unit signoff pending clean
+.PHONY: all netlist rtl layout demo test unit signoff crossings mismatch clean
 
 all: netlist rtl
 
@@ -27,6 +27,15 @@ build/rtl/dwa.vvp: rtl/dwa.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# draw the first integrator with Magic
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && GDS_OUT=$(abspath $@) magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath $<) > integrator1.log
+	@test -s $@
+
 # run the modulator at typical, fast speed, and plot its spectrum
 demo: all
 	signoff sim signoff/homad.toml modulator_sine --corner tt --at speed=1
@@ -43,6 +52,18 @@ signoff: all
 	signoff run signoff/homad.toml
 
 test: unit signoff
+
+# mismatch samples at typical, run by hand and never in CI (MISMATCH_DIR holds the runs)
+mismatch: all
+	signoff sim mismatch/homad.toml thresholds --corner tt --out $(or $(MISMATCH_DIR),build/mismatch)/thresholds -j 4; \
+	thresholds=$$?; \
+	signoff sim mismatch/homad.toml modulator_dc --corner tt --out $(or $(MISMATCH_DIR),build/mismatch)/modulator_dc -j 4; \
+	exit $$((thresholds | $$?))
+
+# each block bench at the crossing corners, run by hand and never in CI (CROSSINGS_DIR holds the runs)
+crossings: all
+	$(PYTHON) -m homad.crossings run $(or $(CROSSINGS_DIR),build/crossings) -j 2
+	$(PYTHON) -m homad.crossings write $(or $(CROSSINGS_DIR),build/crossings) doc/crossings.md
 
 clean:
 	rm -rf build

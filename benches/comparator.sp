@@ -1,10 +1,10 @@
 comparator offset and decision time
-* Fixed 100 ns clock: the offset does not depend on the speed setting.
+* Fast speed only: the row has no speed, and the decision gap is the same at both speeds.
 .param per=100n
 .param half={per/2}
 .param uin=0
 
-* supplies and references
+* supplies, references and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vrp vrefp_s 0 {vrefp}
@@ -13,6 +13,10 @@ vrn vrefn_s 0 {vrefn}
 rrn vrefn_s vrefn 10
 vcm vcm_s 0 {vcm}
 rcm vcm_s vcm 50
+ibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vspeed speed 0 {vdd}
+xbias ibias speed vbp vbpc vbn vbnc vdd vss bias
 
 * integrator outputs held at common mode
 rx1p vcm x1p 3k
@@ -26,7 +30,7 @@ vun un_s 0 PWL(0 {vcm} 5n {vcm} 10n {vcm+0.15} {half+10n} {vcm+0.15} {half+11n} 
 rup up_s inp 1k
 run un_s inn 1k
 
-* phases from 50 Ohm drivers
+* phases from 50 Ohm drivers; LATCH falls 3 ns into PH2, as from the clock generator
 .subckt phase out rise=1n fall=2n per=4n vdd=1 inv=0
 vp drive 0 PULSE({inv*vdd} {(1-inv)*vdd} {rise-0.1n} 0.2n 0.2n {fall-rise-0.2n} {per})
 rp drive out 50
@@ -37,36 +41,40 @@ xph2 ph2 phase rise={half+4n} fall={per-2n} per={per} vdd={vdd}
 xph2b ph2b phase rise={half+4n} fall={per-2n} per={per} vdd={vdd} inv=1
 xph2e ph2e phase rise={half+4n} fall={per-2.75n} per={per} vdd={vdd}
 xph2eb ph2eb phase rise={half+4n} fall={per-2.75n} per={per} vdd={vdd} inv=1
-xlat latch phase rise={half+0.3n} fall={per-6n} per={per} vdd={vdd}
+xlat latch phase rise={half+0.5n} fall={half+7n} per={per} vdd={vdd}
 
 * summer, ladder and the comparator with both references on one tap
 xsum inp inn x1p x1n x2p x2n vcm ph1 ph1b ph2 ph2b ph2e ph2eb sump sumn vdd vss summer
 xlad vrefp vrefn t1 t2 t3 t4 vcmi vss ladder
-xdut sump sumn t2 t2 latch ph1 ph1b out vdd vss comparator
+xdut sump sumn t2 t2 latch ph2 ph2b ph2eb vbn out vdd vss comparator
 xload y out vdd vss sg13g2_inv_1
 
-* summing node load of the three other comparators' input gates
-xcgp sump vss cap_cmim w=3.6u l=3.6u m=1
-xcgn sumn vss cap_cmim w=3.6u l=3.6u m=1
+* summing node load of the three other comparators' input gates and the quantizer wiring
+xcgp sump vss cap_cmim w=2u l=2u m=1
+xcgn sumn vss cap_cmim w=2u l=2u m=1
+xwsp sump vss cparasitic C=8f
+xwsn sumn vss cparasitic C=8f
 
-* start the floating summing nodes as if reset with zero input
+* start as if the summer had just been reset, with the output latch low
 .ic v(sump)={vcm} v(sumn)={vcm}
+.nodeset v(out)=0 v(xdut.qb)={vdd}
 
-.tran 0.5n {2*per - 7n}
+.tran 0.2n {2*per - 7n}
 
 .control
-save inp inn sump sumn out latch
-
-* bisect the input for the trip point of the second decision
+save inp inn sump sumn out latch vdd
 let lo = -0.25
 let hi = 0.25
 let iter = 0
-while iter < 11
+
+* bisect the input for the trip point of the second decision
+echo "bisecting the trip point"
+while iter < 12
   let mid = (lo + hi)/2
   alterparam uin = $&mid
   reset
   run
-  meas tran dec find v(out) at=193n
+  meas tran dec find v(out) at=190n
   if dec gt 0.6
     let hi = mid
   else
@@ -87,7 +95,8 @@ print offset_mv
 set trip = "$&mid"
 set sum0 = "$&offset_mv"
 
-* decision time at 1 mV overdrive
+* summer gain from the input to the comparator input
+echo "measuring the decision time at 0.1 mV"
 let uhi = $trip + 0.05
 alterparam uin = $&uhi
 reset
@@ -95,16 +104,24 @@ run
 meas tran sp1 find v(sump) at=149.8n
 meas tran sn1 find v(sumn) at=149.8n
 let gain = (1000*(sp1 - sn1) - $sum0)/0.05
-let uod = $trip + 1/gain
+
+* decision time at 0.1 mV overdrive; OUT must still be high 33 ns after LATCH fell
+let uod = $trip + 0.1/gain
 alterparam uin = $&uod
 reset
 run
+let vhalf = v(vdd)[0]/2
 meas tran before find v(out) at=149n
-meas tran tlatch when v(latch)=0.6 rise=2
-meas tran tout when v(out)=0.6 rise=1 td=149n
+meas tran after find v(out) at=190n
+meas tran tlatch when v(latch)=$&vhalf rise=2
+meas tran tout when v(out)=$&vhalf rise=1 td=149n
 let decision_ns = (tout - tlatch)*1e9
-if before lt 0.6
-  print decision_ns
+if before lt vhalf
+  if after gt vhalf
+    print decision_ns
+  else
+    echo "error: the output latch did not hold the decision after LATCH fell"
+  end
 else
   echo "error: output was not low before the decision"
 end

@@ -9,11 +9,12 @@
 .param tclk={speed > 0.5 ? 100n : 400n}
 
 * simulator settings of every whole-circuit run
-* Trapezoidal integration needs about two thirds of the Newton iterations of gear here. xmu 0.45 damps its ringing
-* on stiff nodes (each MIM's 55 mOhm series resistor makes one), and reltol 3e-4 takes smaller steps into the
-* comparators' decisions, where both methods stopped at 1e-3. cshunt and rshunt put 0.01 fF and 1 TOhm on every
-* node, so no node floats. The step is capped at a twentieth of the clock; the block benches keep reltol 1e-4.
-.options method=trap xmu=0.45 reltol=3e-4 cshunt=1e-17 rshunt=1e12
+* Trapezoidal integration needs about two thirds of the Newton iterations of gear here, and reltol 3e-4 takes smaller
+* steps into the comparators' decisions, where both methods stopped at 1e-3. xmu 0.45, which passed stops of the
+* first comparator, ended six runs at the revised comparator's reset, so it is left at its default.
+* cshunt and rshunt put 0.01 fF and 1 TOhm on every node, so no node floats. The step is capped at a twentieth of the
+* clock; the block benches keep reltol 1e-4.
+.options method=trap reltol=3e-4 cshunt=1e-17 rshunt=1e12
 .param tstep={tclk/100} tmaxstep={tclk/20}
 
 * supply ramps from zero and runs start without an operating point, so no latch or floating node has to be resolved

@@ -42,24 +42,22 @@ vrst rstsrc 0 pwl(0 {vdd} {17.5*half} {vdd} {17.5*half+1n} 0)
 rrst rstsrc rst 1k
 xrstb rstb rst vdd 0 sg13g2_inv_2
 
-* u = 0; v = 0 during reset, clock 9 takes v = +0.4 (x1 to -0.2), clock 10 v = -0.8 (x1 to +0.2, the measured step)
-vinp inpsrc 0 {vcm}
+* u = +0.4 V; v = 0 during reset, clock 9 takes v = +0.8 (x1 to -b1 0.4), clock 10 v = -0.8 (x1 up by b1 1.2 V,
+* the measured step of 0.4 V)
+vinp inpsrc 0 {vcm + 0.2}
 rinp inpsrc inp 1k
-vinn innsrc 0 {vcm}
+vinn innsrc 0 {vcm - 0.2}
 rinn innsrc inn 1k
 vsel01 sel01src 0 pwl(0 {vdd} {19.5*half} {vdd} {19.5*half+1n} 0)
 rsel01 sel01src sel01in 1k
-vsel2 sel2src 0 pwl(0 0 {17.5*half} 0 {17.5*half+1n} {vdd} {19.5*half} {vdd} {19.5*half+1n} 0)
-rsel2 sel2src sel2in 1k
-vsel3 sel3src 0 0
-rsel3 sel3src sel3in 1k
+vsel23 sel23src 0 pwl(0 0 {17.5*half} 0 {17.5*half+1n} {vdd} {19.5*half} {vdd} {19.5*half+1n} 0)
+rsel23 sel23src sel23in 1k
 xselb01 sel01b sel01in vdd 0 sg13g2_inv_1
-xselb2 sel2b sel2in vdd 0 sg13g2_inv_1
-xselb3 sel3b sel3in vdd 0 sg13g2_inv_1
+xselb23 sel23b sel23in vdd 0 sg13g2_inv_1
 xsel0 sel0 sel01b vdd 0 sg13g2_inv_1
 xsel1 sel1 sel01b vdd 0 sg13g2_inv_1
-xsel2 sel2 sel2b vdd 0 sg13g2_inv_1
-xsel3 sel3 sel3b vdd 0 sg13g2_inv_1
+xsel2 sel2 sel23b vdd 0 sg13g2_inv_1
+xsel3 sel3 sel23b vdd 0 sg13g2_inv_1
 
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch vdd 0 clkgen
 xbias ibias speed vbp vbpc vbn vbnc vdd 0 bias
@@ -70,7 +68,7 @@ xint1 inp inn sel0 sel1 sel2 sel3 x1p x1n vrefp vrefn vcm vcmi
 xint2 x1p x1n x2p x2n vcm vcmi
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst rstb vbp vbpc vbn vbnc vdd 0 integrator2
 xsum inp inn x1p x1n x2p x2n vcm ph1 ph1b ph2 ph2b ph2e ph2eb sump sumn vdd 0 summer
-xquant sump sumn latch ph1 ph1b vrefp vrefn vcmi therm0 therm1 therm2 therm3 vdd 0 quantizer
+xquant sump sumn latch ph2 ph2b ph2eb vbn vrefp vrefn vcmi therm0 therm1 therm2 therm3 vdd 0 quantizer
 
 .save v(clk) v(x1p) v(x1n) v(ph2) v(ph2e)
 .tran {tclk/200} {26*half} uic

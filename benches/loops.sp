@@ -1,5 +1,7 @@
 Integrator and common-mode loop margins
 
+.include ../netlist/integrator_caps.spice
+
 .param vcmi = {vrefn + (vrefp - vrefn) / 8}
 .param kv = 0 ki = 0 kc = 0 kh = 0
 
@@ -24,16 +26,16 @@ RLO lo0 lo 50
 * first integrator side in PH2: four Cs units on held DAC and top-plate switches, Ci, load
 .subckt int1_ph2 sum out vrefp vrefn hi lo vdd vss
 XTOP sum hi top vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XCS1 top b1 cap_cmim w=6.4u l=6.4u m=1
-XCS2 top b2 cap_cmim w=6.4u l=6.4u m=1
-XCS3 top b3 cap_cmim w=6.4u l=6.4u m=1
-XCS4 top b4 cap_cmim w=6.4u l=6.4u m=1
+XCS1 top b1 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
+XCS2 top b2 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
+XCS3 top b3 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
+XCS4 top b4 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
 XDP1 b1 lo vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XDP2 b2 lo vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XDN3 b3 hi vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XDN4 b4 hi vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCI sum out cap_cmim w=6.4u l=6.4u m=8
-XCL out vss cap_cmim w=25.8u l=25.8u m=1
+XCI sum out cap_cmim w={cap_unit_side} l={cap_unit_side} m={int1_ci_units}
+XCL out vss cap_cmim w={int1_load_side} l={int1_load_side} m=1
 XWS sum vss cparasitic C=20f
 XWO out vss cparasitic C=20f
 .ends
@@ -42,14 +44,15 @@ XWO out vss cparasitic C=20f
 .subckt int1_ph1 sum out vcmi vcm hi lo vdd vss
 XTOP sum lo top vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XTV top hi vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCS1 top vcmi cap_cmim w=6.4u l=6.4u m=4
-XCI sum out cap_cmim w=6.4u l=6.4u m=8
-XCL out vss cap_cmim w=25.8u l=25.8u m=1
+XCS1 top vcmi cap_cmim w={cap_unit_side} l={cap_unit_side} m={int1_cs_units}
+XCI sum out cap_cmim w={cap_unit_side} l={cap_unit_side} m={int1_ci_units}
+XCL out vss cap_cmim w={int1_load_side} l={int1_load_side} m=1
 XSN out hi b2 vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1
 XSP out lo b2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCS2 b2 t2 cap_cmim w=6.4u l=6.4u m=4
+XCS2 b2 t2 cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_cs_units}
 XT2 t2 hi vcmi vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XC1 out sumr cap_cmim w=11.5u l=11.5u m=1
+* summer: C1 300 fF, and C0, C2 and the comparator inputs about 200 fF on the far node
+XC1 out sumr cap_cmim w=14.1u l=14.1u m=1
 XCR sumr vcm cap_cmim w=11.5u l=11.5u m=1
 * floating node gets 1 GOhm so that the operating point converges
 RSR sumr vcm 1e9
@@ -60,11 +63,11 @@ XWO out vss cparasitic C=20f
 * second integrator side in PH2: Cs2 bottom plate on VCM, Ci2, load
 .subckt int2_ph2 sum out vcm hi lo vdd vss
 XTOP sum hi top vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XCS top b cap_cmim w=6.4u l=6.4u m=4
+XCS top b cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_cs_units}
 XBN b hi vcm vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1
 XBP b lo vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCI sum out cap_cmim w=6.4u l=6.4u m=2
-XCL out vss cap_cmim w=18u l=18u m=1
+XCI sum out cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_ci_units}
+XCL out vss cap_cmim w={int2_load_side} l={int2_load_side} m=1
 XWS sum vss cparasitic C=20f
 XWO out vss cparasitic C=20f
 .ends
@@ -72,11 +75,12 @@ XWO out vss cparasitic C=20f
 * second integrator side in PH1: Cs2 off the summing node, output on the summer's C2
 .subckt int2_ph1 sum out vcm hi lo vdd vss
 XTOP sum lo top vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XCS top vcm cap_cmim w=6.4u l=6.4u m=4
-XCI sum out cap_cmim w=6.4u l=6.4u m=2
-XCL out vss cap_cmim w=18u l=18u m=1
-XC2 out sumr cap_cmim w=5.7u l=5.7u m=1
-XCR sumr vcm cap_cmim w=15.2u l=15.2u m=1
+XCS top vcm cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_cs_units}
+XCI sum out cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_ci_units}
+XCL out vss cap_cmim w={int2_load_side} l={int2_load_side} m=1
+* summer: C2 75 fF, and C0, C1 and the comparator inputs about 425 fF on the far node
+XC2 out sumr cap_cmim w=7u l=7u m=1
+XCR sumr vcm cap_cmim w=16.8u l=16.8u m=1
 * floating nodes get 1 GOhm so that the operating point converges
 RSR sumr vcm 1e9
 RTP top vcm 1e9

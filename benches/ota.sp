@@ -1,5 +1,7 @@
 OTA DC gain in the integrating-phase networks
 
+.include ../netlist/integrator_caps.spice
+
 .param vcmi = {vrefn + (vrefp - vrefn) / 8}
 
 * supplies, references and bias current
@@ -36,16 +38,16 @@ VCMN vcmn 0 {vcm} ac 0.5 180
 * first integrator side in PH2: four Cs units on held DAC and top-plate switches, Ci, load
 .subckt int1_side sum out vrefp vrefn ph2 ph2b vdd vss
 XTOP sum ph2 top vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XCS1 top b1 cap_cmim w=6.4u l=6.4u m=1
-XCS2 top b2 cap_cmim w=6.4u l=6.4u m=1
-XCS3 top b3 cap_cmim w=6.4u l=6.4u m=1
-XCS4 top b4 cap_cmim w=6.4u l=6.4u m=1
+XCS1 top b1 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
+XCS2 top b2 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
+XCS3 top b3 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
+XCS4 top b4 cap_cmim w={cap_unit_side} l={cap_unit_side} m=1
 XDP1 b1 ph2b vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XDP2 b2 ph2b vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XDN3 b3 ph2 vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XDN4 b4 ph2 vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCI sum out cap_cmim w=6.4u l=6.4u m=8
-XCL out vss cap_cmim w=25.8u l=25.8u m=1
+XCI sum out cap_cmim w={cap_unit_side} l={cap_unit_side} m={int1_ci_units}
+XCL out vss cap_cmim w={int1_load_side} l={int1_load_side} m=1
 XWS sum vss cparasitic C=20f
 XWO out vss cparasitic C=20f
 .ends
@@ -53,11 +55,11 @@ XWO out vss cparasitic C=20f
 * second integrator side in PH2: Cs2 bottom plate on VCM, Ci2, load
 .subckt int2_side sum out vcm ph2 ph2b vdd vss
 XTOP sum ph2 top vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XCS1 top b cap_cmim w=6.4u l=6.4u m=4
+XCS1 top b cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_cs_units}
 XBN b ph2 vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XBP b ph2b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCI sum out cap_cmim w=6.4u l=6.4u m=2
-XCL out vss cap_cmim w=18u l=18u m=1
+XCI sum out cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_ci_units}
+XCL out vss cap_cmim w={int2_load_side} l={int2_load_side} m=1
 XWS sum vss cparasitic C=20f
 XWO out vss cparasitic C=20f
 .ends

@@ -4,13 +4,13 @@ quantizer effective thresholds
 * clock and ramp settings
 .param per={speed > 0.5 ? 100n : 400n}
 .param half={per/2}
-.param nwin=60
-.param span=0.06
+.param nwin=40
+.param span=0.12
 .param c0=-0.6 c1=-0.2 c2=0.2 c3=0.6
 .param tw={(nwin+2)*per}
 .param tstop={2*per + 4*tw}
 
-* supplies and references
+* supplies, references and bias
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vrp vrefp_s 0 {vrefp}
@@ -19,6 +19,10 @@ vrn vrefn_s 0 {vrefn}
 rrn vrefn_s vrefn 10
 vcm vcm_s 0 {vcm}
 rcm vcm_s vcm 50
+ibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vspeed speed 0 {speed*vdd}
+xbias ibias speed vbp vbpc vbn vbnc vdd vss bias
 
 * integrator outputs held at common mode
 rx1p vcm x1p 3k
@@ -52,23 +56,28 @@ xph2b ph2b phase rise={half+4n} fall={per-2n} per={per} vdd={vdd} inv=1
 xph2e ph2e phase rise={half+4n} fall={per-2.75n} per={per} vdd={vdd}
 xph2eb ph2eb phase rise={half+4n} fall={per-2.75n} per={per} vdd={vdd} inv=1
 
-* LATCH falls while PH2E still holds the summing nodes, so the reset kick is cleared
-xlat latch phase rise={half+0.3n} fall={per-6n} per={per} vdd={vdd}
+* LATCH falls 3 ns into PH2, as from the clock generator
+xlat latch phase rise={half+0.5n} fall={half+7n} per={per} vdd={vdd}
 
 * summer and quantizer, loaded by logic inputs and the integrators' VCMI taps
 xsum inp inn x1p x1n x2p x2n vcm ph1 ph1b ph2 ph2b ph2e ph2eb sump sumn vdd vss summer
-xq sump sumn latch ph1 ph1b vrefp vrefn vcmi th0 th1 th2 th3 vdd vss quantizer
+xq sump sumn latch ph2 ph2b ph2eb vbn vrefp vrefn vcmi th0 th1 th2 th3 vdd vss quantizer
 xl0 y0 th0 vdd vss sg13g2_inv_1
 xl1 y1 th1 vdd vss sg13g2_inv_1
 xl2 y2 th2 vdd vss sg13g2_inv_1
 xl3 y3 th3 vdd vss sg13g2_inv_1
 xcvcmi vcmi vss cap_cmim w=10u l=10u m=1
 
+* start as if the summer had just been reset, with the output latches low
+.ic v(sump)={vcm} v(sumn)={vcm}
+.nodeset v(th0)=0 v(th1)=0 v(th2)=0 v(th3)=0
+.nodeset v(xq.xcomp0.qb)={vdd} v(xq.xcomp1.qb)={vdd} v(xq.xcomp2.qb)={vdd} v(xq.xcomp3.qb)={vdd}
+
 * constants for the analysis
 vperiod perv 0 {per}
 vwindow nwinv 0 {nwin}
 
-.tran 1n {tstop}
+.tran 1n {tstop} 0 {per/20}
 
 .control
 save perv nwinv inp inn sump sumn th0 th1 th2 th3

@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {Folded-cascode OTA} -500 -1040 0 0 0.6 0.6 {}
+T {Both integrators use this cell, sized for OTA1's 2 pF load at 1.5 times the first cut's currents. A leaner OTA2 would need} -500 -985 0 0 0.2 0.2 {}
+T {its own bias lines, which the integrator pins do not carry, to save about 0.17 mW fast against a 1.7 mW limit.} -500 -965 0 0 0.2 0.2 {}
 C {ipin.sym} -500 -900 0 0 {name=p1 lab=INP}
 C {ipin.sym} -500 -860 0 0 {name=p2 lab=INN}
 C {opin.sym} -500 -820 0 0 {name=p3 lab=OUTP}
@@ -22,70 +24,70 @@ C {ipin.sym} -500 -380 0 0 {name=p14 lab=VBNC}
 C {iopin.sym} -500 -340 0 0 {name=p15 lab=VDD}
 C {iopin.sym} -500 -300 0 0 {name=p16 lab=VSS}
 T {Tail and input pair} -60 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -680 0 0 {name=MT l=1u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -680 0 0 {name=MT l=1u w=384u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -650 0 1 {name=l17 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 -680 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -710 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -680 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {MT: 16 units of the bias diode (160 uA fast), so the tail follows SPEED} -60 -635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=M1 l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MT: 24 units of the bias diode (240 uA fast), so the tail follows SPEED} -60 -635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=M1 l=0.5u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -470 0 1 {name=l21 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -120 -500 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -80 -530 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -80 -500 0 1 {name=l24 sig_type=std_logic lab=TAIL}
-T {M1, M2: 80 uA each, wide for gm/Id near 14;} -160 -455 0 0 0.2 0.2 {}
+T {M1, M2: 120 uA each, wide for gm/Id near 14;} -160 -455 0 0 0.2 0.2 {}
 T {bulk on TAIL keeps Vth low at VCMI 0.3 V} -160 -435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M2 l=0.5u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=M2 l=0.5u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l25 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 180 -500 0 0 {name=l26 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 -530 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 -500 0 1 {name=l28 sig_type=std_logic lab=TAIL}
 T {Top sources and cascodes} 560 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -680 0 0 {name=MPT1 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -680 0 0 {name=MPT1 l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -650 0 1 {name=l29 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 580 -680 0 0 {name=l30 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 -710 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -680 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {MPT1, MPT2: 4 bias units (40 uA each), long for output resistance} 540 -635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -680 0 0 {name=MPT2 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPT1, MPT2: 6 bias units (60 uA each), long for output resistance} 540 -635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -680 0 0 {name=MPT2 l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -650 0 1 {name=l33 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 880 -680 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 -710 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -680 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MPC1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MPC1 l=0.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 1 {name=l37 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 -500 0 0 {name=l38 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 620 -530 0 1 {name=l39 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 620 -500 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {MPC1, MPC2: short and wide (W/L 48 at 40 uA) for a low Vsg,} 540 -455 0 0 0.2 0.2 {}
+T {MPC1, MPC2: short and wide (W/L 72 at 60 uA) for a low Vsg,} 540 -455 0 0 0.2 0.2 {}
 T {which keeps MPT1 and MPT2 out of triode} 540 -435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=MPC2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=MPC2 l=0.5u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -470 0 1 {name=l41 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 880 -500 0 0 {name=l42 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 920 -530 0 1 {name=l43 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 920 -500 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {Folding sinks and cascodes} 560 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=MC1 l=1.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=MC1 l=1.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 1 {name=l45 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 -250 0 0 {name=l46 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 620 -220 0 1 {name=l47 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 620 -250 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {MC1, MC2: L 1.5u, as NMOS gm ro is only 20 to 30 here;} 540 -205 0 0 0.2 0.2 {}
 T {the booster on the gate makes up the gain} 540 -185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MC2 l=1.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MC2 l=1.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 1 {name=l49 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 880 -250 0 0 {name=l50 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 920 -220 0 1 {name=l51 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 920 -250 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {Cascode boosters} 260 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=MB1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=MB1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -110 0 1 {name=l53 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 280 -80 0 0 {name=l54 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 320 -50 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -80 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {MB1, MB2: booster, L 1u for gain at 2.5 uA;} 240 -35 0 0 0.2 0.2 {}
+T {MB1, MB2: booster, L 1u for gain at 5 uA;} 240 -35 0 0 0.2 0.2 {}
 T {sets the folding node near one Vgs} 240 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -80 0 0 {name=MB2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -80 0 0 {name=MB2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -110 0 1 {name=l57 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 400 -80 0 0 {name=l58 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 440 -50 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -102,26 +104,26 @@ C {lab_pin.sym} 440 50 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 80 0 0 {name=l66 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 440 110 0 1 {name=l67 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 440 80 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MBL1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MBL1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -220 0 1 {name=l69 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 280 -250 0 0 {name=l70 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 -280 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -250 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {MBL1, MBL2: a quarter bias unit} 240 -205 0 0 0.2 0.2 {}
-T {(2.5 uA fast), the booster load} 240 -185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -250 0 0 {name=MBL2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MBL1, MBL2: half a bias unit (5 uA fast), the booster load;} 240 -205 0 0 0.2 0.2 {}
+T {it slews the larger cascode gates back after a large step} 240 -185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -250 0 0 {name=MBL2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -220 0 1 {name=l73 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 400 -250 0 0 {name=l74 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 440 -280 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 -250 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MS1 l=2u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MS1 l=2u w=108u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -110 0 1 {name=l77 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 580 -80 0 0 {name=l78 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 620 -50 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -80 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {MS1, MS2: 12 bias units (120 uA fast), long L, all on the} 540 -35 0 0 0.2 0.2 {}
+T {MS1, MS2: 18 bias units (180 uA fast), long L, all on the} 540 -35 0 0 0.2 0.2 {}
 T {common-mode loop so its offset stays small} 540 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -80 0 0 {name=MS2 l=2u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -80 0 0 {name=MS2 l=2u w=108u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -110 0 1 {name=l81 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 -80 0 0 {name=l82 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 920 -50 0 1 {name=l83 sig_type=std_logic lab=VSS}
@@ -170,7 +172,7 @@ C {sg13g2_pr/cap_cmim.sym} 1250 -650 0 0 {name=CC1 model=cap_cmim w=6.4u l=6.4u 
 C {lab_pin.sym} 1250 -680 0 0 {name=l109 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1250 -620 0 0 {name=l110 sig_type=std_logic lab=CMC}
 T {CC1, CC2: output sense, one 62.5 fF MIM unit, small beside} 1190 -605 0 0 0.2 0.2 {}
-T {the integrators' explicit loads (1 pF and 0.49 pF)} 1190 -585 0 0 0.2 0.2 {}
+T {the integrators' explicit loads (2 pF and 0.49 pF)} 1190 -585 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1450 -650 0 0 {name=CC2 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -680 0 0 {name=l111 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1450 -620 0 0 {name=l112 sig_type=std_logic lab=CMC}
@@ -270,4 +272,4 @@ C {lab_pin.sym} 1680 -80 0 0 {name=l182 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1720 -50 0 1 {name=l183 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1720 -80 0 1 {name=l184 sig_type=std_logic lab=VSS}
 T {MR: reset presets CMC to VBN, so CC starts at VCM - VBN;} 1640 -35 0 0 0.2 0.2 {}
-T {an NMOS alone passes VBN, and 1u charges the sink gates (about 2.3 pF) during reset} 1640 -15 0 0 0.2 0.2 {}
+T {an NMOS alone passes VBN, and 1u charges the sink gates (about 3.5 pF) during reset} 1640 -15 0 0 0.2 0.2 {}

@@ -89,28 +89,31 @@ repository that covers it. Rows marked *later* name a part that is not built yet
        and CI took 78 minutes.
      - serious
      - The clock generator lost its resistors and half its transistors, and trapezoidal integration needs about two
-       thirds of gear's iterations, but the tighter reltol that the decisions need spends that again. A clock
-       costs 8 to 9 CPU-s in CI, so the budget of 2.5 s is not met and sndr_tt still cannot finish inside CI.
+       thirds of gear's iterations, but the tighter reltol that the decisions need spends that again. The revised
+       comparator did not let the runs go back to reltol 1e-3. A clock costs about 9 CPU-s in CI, so the budget of
+       2.5 s is not met and sndr_tt still cannot finish inside CI.
      - CPU per clock from ngspice's counters in doc/design_notes.md; row main_sndr_tt (pending)
    * - Whole-circuit runs stopped at the corners with "timestep too small" and d_cosim time reversals.
      - serious
      - One set of settings in the bench fixture, a 1 ns logic delay, a stepped supply ramp and no rppd in the
-       clock generator. Stops at the comparators' decisions remain; the comparator's revision must fix them.
+       clock generator. The revised comparator carries 10 fF and 4 fF on its regenerating nodes.
      - every whole-circuit bench at every corner and speed; doc/design_notes.md
    * - Held x1 read 30.8 % FS at tt, because b1 = 0.5 leaves 25 % as the ideal bound.
      - serious
-     - later: the revised loop (b1 = 1/3, summer 1 : 6 : 1.5). The runs now print decision_error_v.
-     - modulator_dc and modulator_sine (row int1_peak, pending)
+     - Ci1 is 0.75 pF (b1 = 1/3) with 2 pF of OTA1 load and 1.5 times the OTA current, and the summer weights
+       1 : 6 : 1.5. The runs print decision_error_v.
+     - modulator_sine (row int1_peak); loops, int1_step, ota
    * - At ff_cold fast the comparators' latches flipped when LATCH fell in PH2 and the DAC switched mid-integration.
      - serious
      - The pointer logic holds SEL from PH2's rise and registers the count it used; every whole-circuit bench
-       counts clocks whose SEL count in PH2 differs from DOUT. The latch that ignores the reset comes with the
-       comparator's revision.
-     - rows sel_hold_dc and sel_hold_sine; dwa_cosim (row dwa_cosim_errors)
+       counts clocks whose SEL count in PH2 differs from DOUT. The comparator's output latch is written only while
+       LATCH is high, so the StrongARM's reset cannot reach it.
+     - rows sel_hold_dc, sel_hold_sine and comparator_decision (printed only if the latch holds through the
+       reset); dwa_cosim (row dwa_cosim_errors)
    * - Comparator offset of 8.2 mV at an effective k of 0.093 is 88 mV on the loop scale.
      - serious
-     - later: comparators with output offset storage.
-     - later: thresholds with mismatch samples; model (row sndr)
+     - A preamplifier with output offset storage ahead of each StrongARM, auto-zeroed in PH2.
+     - comparator (row comparator_offset); make mismatch (thresholds, ten samples); later: model (row sndr)
    * - The loops bench found no crossing at ss_cold fast.
      - serious
      - The operating point diverged from zero and ngspice fell back to a short transient. The bench now starts it at
@@ -118,8 +121,9 @@ repository that covers it. Rows marked *later* name a part that is not built yet
      - loops at every corner and speed
    * - The loops and ota benches copy the integrators' capacitor networks by hand.
      - minor
-     - later: with the revised loop.
-     - loops, ota
+     - The integrators and the ota, loops and int1_step benches read one file of capacitor values. The loops
+       bench still copies the summer's C1 and C2 as the integrators' hold loads.
+     - loops, ota, int1_step
    * - The leaf schematics were written by a generator.
      - minor
      - The generator is removed and the schematics are the sources, each device with its reason beside it.
@@ -131,12 +135,13 @@ repository that covers it. Rows marked *later* name a part that is not built yet
    * - A static threshold error puts a second harmonic in the band, so the sndr row fails one sample in two at
        57 mV of loop-scale threshold sigma.
      - serious
-     - later: output offset storage, loop-scale sigma at most 20 mV and tap error at most 2 mV.
-     - later: model (row sndr, three samples); thresholds with samples
+     - Output offset storage, loop-scale sigma at most 20 mV and tap error at most 2 mV.
+     - make mismatch (thresholds, ten samples); later: model (row sndr, three samples)
    * - A 4 mV offset by device area puts about 300 fF of gates on each summer node and lowers k to about 0.05.
      - serious
-     - later: small input devices behind a preamplifier with offset storage.
-     - later: thresholds
+     - Input pairs of 1u/0.3u behind the offset storage; the summing node carries about 44 fF of parasitics and
+       gates, and the effective k is 0.107.
+     - thresholds
    * - int1_peak at ff_cold fast was not explained by threshold errors.
      - serious
      - The cause was the latch flip that reached SEL (above); decision_error_v and the SEL count are printed by
@@ -152,5 +157,5 @@ repository that covers it. Rows marked *later* name a part that is not built yet
      - later: model (rows peak_sndr, dynamic_range)
    * - At quarter scale every other decision starts from almost no overdrive.
      - minor
-     - later: the comparator bench is to print the decision time at 0.1 mV.
-     - later: comparator
+     - The comparator bench prints the decision time at 0.1 mV, held to 1.5 ns at every corner.
+     - comparator (row comparator_decision)

@@ -9,7 +9,7 @@ STEP = 0.4
 THRESHOLDS = np.array([-0.6, -0.2, 0.2, 0.6])
 
 # summer weights of u, x1 and x2 on the loop scale
-WEIGHTS = (1.0, 4.0, 1.0)
+WEIGHTS = (1.0, 6.0, 1.5)
 
 
 def codes_from_bits(bits, vdd):

@@ -11,8 +11,12 @@ from .waveform import MeasurementError, crossings, read_table, sample
 
 QUARTER_SCALE = 0.2
 
-# first clock whose SEL and decision are checked; reset is released in clock 2
+# first clock whose SEL is checked; reset is released in clock 2
 CHECKED_FROM = 4
+
+# first decision judged against its thresholds, as for the mean code: the bias and the comparators' offset storage
+# take several clocks to settle after the supply ramp
+SETTLED_FROM = 17
 
 
 def clock_falls(table, vdd):
@@ -38,7 +42,7 @@ def phase_after(edges, instants, name):
     return edges[index]
 
 
-def loop_checks(table, vdd, clocks, first):
+def loop_checks(table, vdd, clocks, first, settled):
     """SEL against DOUT in each PH2, and how far each decision lay from its nominal interval."""
     time = table["time"]
     falls = clock_falls(table, vdd)[:clocks]
@@ -64,7 +68,7 @@ def loop_checks(table, vdd, clocks, first):
     y = metrics.loop_input(*(sample(time, table[name], held) for name in ("u", "x1", "x2")))
     return {
         "sel_mismatch_clocks": metrics.sel_mismatch_clocks(counts[first - 1:], codes[first - 1:]),
-        "decision_error_v": metrics.decision_error_v(y[first - 1:], codes[first - 1:]),
+        "decision_error_v": metrics.decision_error_v(y[settled - 1:], codes[settled - 1:]),
     }
 
 
@@ -80,7 +84,7 @@ def modulator_dc(folder, vdd, period):
     pairs = [(table["vdd"], table["ivdd"]), (table["vrefp"], table["irefp"]), (table["vrefn"], table["irefn"])]
     power = metrics.mean_power(table["time"], pairs, 16.5 * period, 144.5 * period)
     figures = {"code_error_pct": error, "power_mw": power * 1e3, "mean_code": codes[16:144].mean()}
-    figures.update(loop_checks(table, vdd, 144, CHECKED_FROM))
+    figures.update(loop_checks(table, vdd, 144, CHECKED_FROM, SETTLED_FROM))
     return figures
 
 

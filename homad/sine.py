@@ -103,7 +103,7 @@ def measure(folder, vdd, period):
         "int1_glitch_pct": np.abs(table["x1"][inside]).max() / metrics.FULL_SCALE * 100,
         "int1_rms_v": np.sqrt(np.mean(metrics.window(held, FIRST, CLOCKS) ** 2)),
     }
-    figures.update(post.loop_checks(table, vdd, CLOCKS, post.CHECKED_FROM))
+    figures.update(post.loop_checks(table, vdd, CLOCKS, post.CHECKED_FROM, post.SETTLED_FROM))
     return figures
 
 

@@ -16,7 +16,7 @@ xint2 X1P X1N X2P X2N VCM VCMI
 
 * feed-forward summer: the input goes straight to the quantizer
 xsum INP INN X1P X1N X2P X2N VCM PH1 PH1B PH2 PH2B PH2E PH2EB SUMP SUMN VDD VSS summer
-xquant SUMP SUMN LATCH PH1 PH1B VREFP VREFN VCMI THERM0 THERM1 THERM2 THERM3 VDD VSS quantizer
+xquant SUMP SUMN LATCH PH2 PH2B PH2EB VBN VREFP VREFN VCMI THERM0 THERM1 THERM2 THERM3 VDD VSS quantizer
 
 xdwa THERM0 THERM1 THERM2 THERM3 PH1 PH2 CLK RST_N SEL0 SEL1 SEL2 SEL3 DOUT0 DOUT1 DOUT2 VDD VSS dwa
 

@@ -1,5 +1,7 @@
 * HOMAD first integrator
 
+.include integrator_caps.spice
+
 .subckt integrator1 INP INN SEL0 SEL1 SEL2 SEL3 X1P X1N VREFP VREFN VCM VCMI
 + PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VBP VBPC VBN VBNC VDD VSS
 
@@ -9,15 +11,15 @@ xdac1 SEL1 PH1 PH1B PH2 PH2B INP INN VREFP VREFN BOTP1 BOTN1 VDD VSS dac_unit
 xdac2 SEL2 PH1 PH1B PH2 PH2B INP INN VREFP VREFN BOTP2 BOTN2 VDD VSS dac_unit
 xdac3 SEL3 PH1 PH1B PH2 PH2B INP INN VREFP VREFN BOTP3 BOTN3 VDD VSS dac_unit
 
-* Cs1, 4 x 62.5 fF a side; each unit its own instance for its own mismatch draw
-xcsp0 TOPP BOTP0 cap_cmim w=6.4u l=6.4u
-xcsp1 TOPP BOTP1 cap_cmim w=6.4u l=6.4u
-xcsp2 TOPP BOTP2 cap_cmim w=6.4u l=6.4u
-xcsp3 TOPP BOTP3 cap_cmim w=6.4u l=6.4u
-xcsn0 TOPN BOTN0 cap_cmim w=6.4u l=6.4u
-xcsn1 TOPN BOTN1 cap_cmim w=6.4u l=6.4u
-xcsn2 TOPN BOTN2 cap_cmim w=6.4u l=6.4u
-xcsn3 TOPN BOTN3 cap_cmim w=6.4u l=6.4u
+* Cs1, one unit for each DAC element; each unit its own instance for its own mismatch draw
+xcsp0 TOPP BOTP0 cap_cmim w={cap_unit_side} l={cap_unit_side}
+xcsp1 TOPP BOTP1 cap_cmim w={cap_unit_side} l={cap_unit_side}
+xcsp2 TOPP BOTP2 cap_cmim w={cap_unit_side} l={cap_unit_side}
+xcsp3 TOPP BOTP3 cap_cmim w={cap_unit_side} l={cap_unit_side}
+xcsn0 TOPN BOTN0 cap_cmim w={cap_unit_side} l={cap_unit_side}
+xcsn1 TOPN BOTN1 cap_cmim w={cap_unit_side} l={cap_unit_side}
+xcsn2 TOPN BOTN2 cap_cmim w={cap_unit_side} l={cap_unit_side}
+xcsn3 TOPN BOTN3 cap_cmim w={cap_unit_side} l={cap_unit_side}
 
 * top plates to VCMI in PH1E; a single NMOS passes 0.3 V, about 1.2 kOhm at ss_cold (scaled from the 4u switch)
 xstp TOPP PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
@@ -28,15 +30,15 @@ xstn TOPN PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
 xsvp TOPP PH2E SUMP VSS sg13_lv_nmos w=4u l=0.13u
 xsvn TOPN PH2E SUMN VSS sg13_lv_nmos w=4u l=0.13u
 
-* Ci1, 0.5 pF a side (8 units), so b1 = Cs1/Ci1 = 0.5
-xcip SUMP X1P cap_cmim w=6.4u l=6.4u m=8
-xcin SUMN X1N cap_cmim w=6.4u l=6.4u m=8
+* Ci1
+xcip SUMP X1P cap_cmim w={cap_unit_side} l={cap_unit_side} m={int1_ci_units}
+xcin SUMN X1N cap_cmim w={cap_unit_side} l={cap_unit_side} m={int1_ci_units}
 
 xota SUMP SUMN X1P X1N VCM PH1 PH1B PH2 PH2B RST VBP VBPC VBN VBNC VDD VSS ota
 
-* explicit output load, 1 pF a side; lowers OTA1 noise at the end of PH2 and keeps its phase margin
-xclp X1P VSS cap_cmim w=25.8u l=25.8u
-xcln X1N VSS cap_cmim w=25.8u l=25.8u
+* explicit output load; b1 = 1/3 doubles OTA1's input-referred noise, which this load brings back down
+xclp X1P VSS cap_cmim w={int1_load_side} l={int1_load_side}
+xcln X1N VSS cap_cmim w={int1_load_side} l={int1_load_side}
 
 * reset: OTA inputs to VCMI, outputs to VCM, so each Ci holds VCM - VCMI
 * The output gates pass 0.6 V, so their NMOS is 0.5u long to conduct at ss_cold 1.08 V; reset needs no speed.

@@ -1,11 +1,13 @@
 * HOMAD second integrator
 
+.include integrator_caps.spice
+
 .subckt integrator2 X1P X1N X2P X2N VCM VCMI
 + PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VBP VBPC VBN VBNC VDD VSS
 
-* Cs2, 0.25 pF a side (4 units), bottom plate to x1 in PH1 and to VCM in PH2
-xcsp TOPP BOTP cap_cmim w=6.4u l=6.4u m=4
-xcsn TOPN BOTN cap_cmim w=6.4u l=6.4u m=4
+* Cs2, bottom plate to x1 in PH1 and to VCM in PH2
+xcsp TOPP BOTP cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_cs_units}
+xcsn TOPN BOTN cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_cs_units}
 
 * bottom-plate transmission gates; L = 0.5u NMOS still conducts at 0.6 V at ss_cold 1.08 V, and 4u NMOS with
 * 4u PMOS give about 5 kOhm there, 1.2 ns with Cs2
@@ -24,15 +26,15 @@ xstn TOPN PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u
 xsvp TOPP PH2E SUMP VSS sg13_lv_nmos w=2u l=0.13u
 xsvn TOPN PH2E SUMN VSS sg13_lv_nmos w=2u l=0.13u
 
-* Ci2, 0.125 pF a side (2 units), so b2 = Cs2/Ci2 = 2
-xcip SUMP X2P cap_cmim w=6.4u l=6.4u m=2
-xcin SUMN X2N cap_cmim w=6.4u l=6.4u m=2
+* Ci2
+xcip SUMP X2P cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_ci_units}
+xcin SUMN X2N cap_cmim w={cap_unit_side} l={cap_unit_side} m={int2_ci_units}
 
 xota SUMP SUMN X2P X2N VCM PH1 PH1B PH2 PH2B RST VBP VBPC VBN VBNC VDD VSS ota
 
-* explicit output load, 0.49 pF a side; keeps the hold-phase margin where Cs2 leaves the loop
-xclp X2P VSS cap_cmim w=18u l=18u
-xcln X2N VSS cap_cmim w=18u l=18u
+* explicit output load; keeps the hold-phase margin where Cs2 leaves the loop
+xclp X2P VSS cap_cmim w={int2_load_side} l={int2_load_side}
+xcln X2N VSS cap_cmim w={int2_load_side} l={int2_load_side}
 
 * reset: OTA inputs to VCMI, outputs to VCM; output gates 0.5u long, as in the first integrator
 xrip SUMP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u

@@ -205,7 +205,7 @@ def test_mean_power_refuses_a_window_outside_the_record():
 
 
 def test_loop_input_weights_the_summer_inputs():
-    assert metrics.loop_input(0.1, 0.05, 0.02) == pytest.approx(0.1 + 4 * 0.05 + 0.02)
+    assert metrics.loop_input(0.1, 0.05, 0.02) == pytest.approx(0.1 + 6 * 0.05 + 1.5 * 0.02)
 
 
 def test_decision_error_is_the_distance_beyond_the_decided_interval():

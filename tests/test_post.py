@@ -42,7 +42,7 @@ def loop_waves(time, codes, y=None):
     # what the summer holds around each decision, and the SEL lines from one fall to the next
     held = np.clip(np.floor(position + 0.5).astype(int) - 1, 0, codes.size - 1)
     clock = np.clip(np.floor(position).astype(int) - 1, 0, codes.size - 1)
-    waves = {"u": 0.2 * y[held], "x1": 0.2 * y[held], "x2": 0.0 * time, "ph1": ph1, "ph2": ph2}
+    waves = {"u": 0.4 * y[held], "x1": 0.05 * y[held], "x2": 0.2 * y[held], "ph1": ph1, "ph2": ph2}
     for line in range(4):
         waves[f"sel{line}"] = np.where(codes[clock] > line, VDD, 0.0)
     return waves
@@ -101,13 +101,13 @@ def loop_table(codes, y=None):
 def test_loop_checks_count_a_sel_line_that_moves_inside_ph2():
     codes = np.tile([1, 3, 2, 0, 4], 8)
     table = loop_table(codes)
-    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 0
+    assert post.loop_checks(table, VDD, 39, 4, 4)["sel_mismatch_clocks"] == 0
 
     # decision 9 (code 0): SEL0 rises 20 ns into its PH2, as a reset kick would make it
     assert codes[8] == 0
     flip = (table["time"] > 9.24 * PERIOD) & (table["time"] < 10 * PERIOD)
     table["sel0"] = np.where(flip, VDD, table["sel0"])
-    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 1
+    assert post.loop_checks(table, VDD, 39, 4, 4)["sel_mismatch_clocks"] == 1
 
 
 def test_loop_checks_ignore_sel_moving_outside_ph2():
@@ -118,7 +118,7 @@ def test_loop_checks_ignore_sel_moving_outside_ph2():
     ph1_only = (table["time"] > 12.6 * PERIOD) & (table["time"] < 13.02 * PERIOD)
     for line in range(4):
         table[f"sel{line}"] = np.where(ph1_only, VDD, table[f"sel{line}"])
-    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 0
+    assert post.loop_checks(table, VDD, 39, 4, 4)["sel_mismatch_clocks"] == 0
 
 
 def test_loop_checks_count_a_wrong_sel_count():
@@ -128,9 +128,9 @@ def test_loop_checks_count_a_wrong_sel_count():
     # SEL3 high through decision 5 (code 4) changes nothing, through decision 8 (code 2) it adds a line
     assert (codes[4], codes[7]) == (4, 2)
     table["sel3"] = np.where((table["time"] > 5 * PERIOD) & (table["time"] < 6 * PERIOD), VDD, table["sel3"])
-    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 0
+    assert post.loop_checks(table, VDD, 39, 4, 4)["sel_mismatch_clocks"] == 0
     table["sel3"] = np.where((table["time"] > 8 * PERIOD) & (table["time"] < 9 * PERIOD), VDD, table["sel3"])
-    assert post.loop_checks(table, VDD, 39, 4)["sel_mismatch_clocks"] == 1
+    assert post.loop_checks(table, VDD, 39, 4, 4)["sel_mismatch_clocks"] == 1
 
 
 def test_loop_checks_read_the_decision_distance_at_the_end_of_ph1():
@@ -143,7 +143,9 @@ def test_loop_checks_read_the_decision_distance_at_the_end_of_ph1():
         codes_here = codes.copy()
         codes_here[9], codes_here[19] = 3, 1
         table = loop_table(codes_here, y)
-        assert post.loop_checks(table, VDD, 39, 4)["decision_error_v"] == pytest.approx(0.15, rel=1e-6)
+        assert post.loop_checks(table, VDD, 39, 4, 4)["decision_error_v"] == pytest.approx(0.15, rel=1e-6)
+        assert post.loop_checks(table, VDD, 39, 4, 11)["decision_error_v"] == pytest.approx(second, rel=1e-6)
+        assert post.loop_checks(table, VDD, 39, 4, 21)["decision_error_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_loop_checks_refuse_a_record_without_ph2():
@@ -151,7 +153,7 @@ def test_loop_checks_refuse_a_record_without_ph2():
     table = loop_table(codes)
     table["ph2"] = 0 * table["ph2"]
     with pytest.raises(MeasurementError, match="PH2"):
-        post.loop_checks(table, VDD, 39, 4)
+        post.loop_checks(table, VDD, 39, 4, 4)
 
 
 def phases(time, stretched):

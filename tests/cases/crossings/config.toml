@@ -1,0 +1,2 @@
+include = "limits.toml"
+name = "crossings-case"

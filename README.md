@@ -19,24 +19,25 @@ is +-0.8 V differential, set by the bench reference. The decimator stays with th
                                                                   +--> DOUT[2:0]
 ```
 
-The loop filter gives NTF = (1 - z^-1)^2 and STF = 1 with b1 = Cs1/Ci1 = 0.25 pF / 0.5 pF and b2 = Cs2/Ci2 = 0.25 pF /
-0.125 pF. The summer weights u : x1 : x2 as 1 : 4 : 1 (C0 = 50 fF, C1 = 200 fF, C2 = 50 fF a side). DOUT is the level
-0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
+The loop filter gives NTF = (1 - z^-1)^2 and STF = 1 with b1 = Cs1/Ci1 = 0.25 pF / 0.75 pF and b2 = Cs2/Ci2 = 0.25 pF /
+0.125 pF. The summer weights u : x1 : x2 as 1 : 6 : 1.5 (C0 = 50 fF, C1 = 300 fF, C2 = 75 fF a side), so the quantizer
+sees y = u + 6 x1 + 1.5 x2. With b1 = 1/3 the ideal bound on the first integrator's output is 16.7 % of full scale.
+DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 
 ## Blocks
 
 | block | source | design |
 |---|---|---|
-| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 272 uA at tt, fast (bench ota, schematic) |
+| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 411 uA at tt, fast (bench ota, schematic) |
 | bias | cells/bias.sch | IBIAS mirror and cascode biases; SPEED switches the mirror legs 4:1 |
 | dac_unit | cells/dac_unit.sch | one DAC element's bottom-plate switches, input transmission gates in PH1, VREFP or VREFN in PH2 |
-| summer | cells/summer.sch | C0, C1, C2 a side; bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |
-| comparator | cells/comparator.sch | StrongARM with signal and reference pairs, reference sampled onto 35 fF, skewed buffers into a NOR latch |
+| summer | cells/summer.sch | C0, C1, C2 a side (2, 12 and 3 units of 25 fF); bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |
+| comparator | cells/comparator.sch | preamplifier (gain about 5) with signal and reference pairs and output offset storage, auto-zeroed in PH2; StrongARM with 10 fF on its regenerating nodes; output latch written only while LATCH is high |
 | ladder | cells/ladder.sch | rppd string from VREFP to VREFN, four threshold taps and VCMI, each decoupled by MIM |
 | clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK; each phase starts from a ramp node on a capacitor, with kit inverters as drivers and no resistor; 43 transistors |
-| integrator1 | netlist/integrator1.spice | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.5 pF, 1 pF output load, reset switches |
+| integrator1 | netlist/integrator1.spice | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.75 pF, 2 pF output load, reset switches; capacitor values in netlist/integrator_caps.spice, which the benches read too |
 | integrator2 | netlist/integrator2.spice | OTA, Cs2 0.25 pF, Ci2 0.125 pF, 0.49 pF output load, reset switches |
-| quantizer | netlist/quantizer.spice | ladder and four comparators |
+| quantizer | netlist/quantizer.spice | ladder and four comparators; the taps sit 21.5 mV and 64.5 mV apart for thresholds of +-0.2 V and +-0.6 V on the loop scale |
 | dwa | rtl/dwa.sv, netlist/dwa.spice | pointer logic in Icarus through d_cosim, with its bridges and output inverters; SEL is held from PH2's rise to the next decision |
 | homad | netlist/homad.spice | the modulator |
 
@@ -119,6 +120,14 @@ Run the measurement tests and every bench at every corner (`signoff run signoff/
 
 `.ci/run` installs the Python packages and runs `make test` from an empty home folder.
 
+Three longer runs are made by hand and never in CI, and their results are recorded in the documents:
+
+| command | what it runs |
+|---|---|
+| `make crossings` | each block bench at the crossing corners (slow and cold, fast and hot at 1.08 V, passives against transistors), written to doc/crossings.md |
+| `make mismatch` | ten mismatch samples of the thresholds bench and three of modulator_dc at tt (configuration mismatch/homad.toml) |
+| `make layout` | the first integrator drawn by layout/integrator1.tcl into build/gds/integrator1.gds; `signoff run layout/integrator1.toml` checks it |
+
 ## Layout of the repository
 
 | folder | contents |
@@ -130,4 +139,6 @@ Run the measurement tests and every bench at every corner (`signoff run signoff/
 | homad/ | Python measurements and the command benches |
 | tests/ | tests of the measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | the first integrator's Magic script, its check configuration and the script that draws its picture |
+| crossings/, mismatch/ | configurations of the runs made by hand |
+| doc/ | design review, design notes, crossing runs and the layout picture |

@@ -257,3 +257,120 @@ transients that start from that point, and the bench's operating point is to be 
 SIGNOFF OPEN, with the same figures and the same two solver stops as the run of commit e05d52d. The specification
 check took 4241 s of it. The sndr_tt bench is stopped at 10 minutes there, so most of the time goes into the 24 other
 whole-circuit runs. The aim of 30 minutes stays on the pending list (ci_time).
+
+## Revised loop, b1 = 1/3
+
+With b1 = 0.5 the ideal bound on the held x1 is 25 % FS, and the first cut read 29.3 % to 39.1 % against the 30 % row.
+Ci1 is now 12 units of 62.5 fF (0.75 pF), so b1 = 1/3 and the bound is 16.7 %, and the summer weights u, x1 and x2 as
+1 : 6 : 1.5 (C0, C1 and C2 of 2, 12 and 3 units of 25 fF a side). A smaller b1 doubles OTA1's input-referred noise for
+the same load, so OTA1 drives 2 pF of explicit load a side in place of 1 pF. To keep the settling time, both OTAs carry
+1.5 times the first cut's current at the same current density (411 uA an OTA at tt fast, bench ota, schematic). OTA2
+takes the same current, because a leaner OTA2 would need bias lines of its own and would save about 0.17 mW. The
+capacitor values live in netlist/integrator_caps.spice, which the integrators and the ota, loops and int1_step
+benches all include.
+
+The first sizing with the wider main devices settled in 39.2 ns at ss_cold fast. The boosters of the NMOS cascodes
+recovered slowly after slewing, because the cascode gates had grown, and doubling their devices (10u, 5 uA load)
+brought ss_cold fast to 29.4 ns. At ss_hot fast the 0.4 V step still takes 39.2 ns (limit 45 ns, design target
+35 ns). During the step the input tail current (240 uA) exceeds the sink current (180 uA), so one folding node loses
+its cascode current, the output overshoots by 9 to 13 %, and a tail of about -0.15 % decays with OTA1's slow
+common-mode loop. Larger common-mode sense capacitors (three units, common-mode loop 2.3 to 11.9 MHz) made ss_cold
+fast worse (38.5 ns), and a stronger booster clamp changed nothing, because VBNC is within a threshold of the clamp's
+source at ss_cold. Sink current at or above the tail current is the likely cure and costs power.
+
+## Comparator with output offset storage
+
+The first cut's 8.2 mV offset at an effective k of 0.093 was 88 mV on the loop scale. Each comparator now has a
+preamplifier ahead of the StrongARM. Its signal pair (1u/0.3u) sees the summer and its reference pair the ladder taps,
+each pair with its own 10 uA tail from VBN (2.5 uA at slow speed), and the diode loads with a cross-coupled pair at
+0.87 of their width give a gain of about 5. In PH2, while the summer's top plates sit at VCM, the reference gates are
+shorted to the same tap and the StrongARM's inputs are held at VDD, so the preamplifier's offset is stored on the 55 fF
+coupling capacitors. The StrongARM carries 10 fF on DA and DB and 4 fF on XA and XB, and the output latch is written
+only while LATCH is high, so the StrongARM's reset cannot reach OUT. Each comparator has 37 transistors.
+
+The comparator bench now includes the auto-zero phase, and its operating point converges without the transient
+fallback. Schematic figures:
+
+| run | figure |
+|---|---|
+| comparator, tt, 30 samples | offset sigma 1.79 mV, 16.7 mV on the loop scale at k = 0.107 |
+| comparator, 30 samples, StrongARM inputs 1u/0.3u | offset sigma 2.48 mV, so the StrongARM inputs grew to 2u/0.5u |
+| comparator, nominal, tt / ff_cold / ss_cold / ss_hot | decision at 0.1 mV in 0.83 / 0.53 / 1.28 / 1.35 ns after LATCH rises |
+| thresholds, tt fast, nominal | -0.606, -0.200, 0.200, 0.606 V on the loop scale, each within 0.64 mV of its tap target at the comparator |
+
+The effective k is 0.107, close to the static 0.1069, where the plan expected about 0.07. The preamplifier keeps the
+StrongARM's kickback off the summing node, which took a quarter of the first cut's k. The taps are set for that k:
+21.5 mV between T2 and T3 and 64.5 mV between T1 and T4.
+
+## Where the time points of a clock go
+
+A 30-clock modulator_dc run at tt fast (the circuit before the loop and comparator revision, committed settings)
+took 204 accepted time points a clock, and 116 with reltol 1e-3. Counted by position in the clock (CLK falls at 0 and
+rises at 50 ns):
+
+| part of the clock | reltol 3e-4 | reltol 1e-3 |
+|---|---|---|
+| decision, 0 to 3 ns after CLK falls | 47.5 | 27.5 |
+| start of PH2 (DAC, integration, comparator reset), 3 to 10 ns | 52.1 | 21.2 |
+| rest of PH2 | 16.3 | 13.9 |
+| CLK rise to the start of PH1 (phases, DOUT, sampling, pointer), 50 to 56 ns | 75.9 | 40.6 |
+| rest of PH1 | 12.5 | 12.6 |
+
+Nine tenths of the points fall in the few nanoseconds after the two clock edges, where about twenty edges of phases,
+logic and switches follow one another, and the tighter tolerance nearly doubles them. The flat parts of the phases
+take one point for every step cap (T/20). With the revised loop and comparator the same 30-clock run took 1,254 Newton
+iterations a clock at reltol 3e-4 and 806 at 1e-3, the same as before the revision.
+
+## Default tolerance tried on the revised comparator (failed)
+
+The revised comparator's regenerating nodes carry real capacitance, and short runs at reltol 1e-3 completed, so the
+whole-circuit settings were tried at 1e-3 in a full `signoff run`. Twelve of the first thirteen startup and
+modulator_dc runs stopped with "timestep too small" between 0.7 and 8.0 us, several a few nanoseconds into PH2, where
+the comparators auto-zero and reset. The fixture went back to reltol 3e-4. A clock therefore still costs about 9 CPU-s
+with the machine loaded as in CI.
+
+## First integrator drawn (first cut)
+
+layout/integrator1.tcl draws the first integrator in Magic: the OTA as its own cell in rows (CMFB sinks mirrored,
+cascodes and mirrors interleaved ABBA with dummies at the row ends, the input pair in its own well tied to the tail),
+the switch and DAC rows, and Cs1 with Ci1 as a 4 x 8 array of 62.5 fF units with a dummy ring, both sides' centroids at
+its centre. The 2 pF loads sit beside the OTA. The cell is 105.45 um by 207.46 um (0.0219 mm^2, about 9 % over the
+plan's 0.02 mm^2). The script reads the capacitor values from netlist/integrator_caps.spice and stops if they no longer
+match the drawn array.
+
+`signoff run layout/integrator1.toml` finds no DRC error. LVS matches the devices and nets of the netlist exactly
+apart from the estimated wire loads (cparasitic) that the schematics carry: 14 in netlist/integrator1.spice, 12 in
+cells/ota.sch and 6 in each DAC unit. Those estimates must move out of the leaf cells that are drawn, to the level
+above, before LVS can pass; integrator2 uses the same OTA and then needs its own estimates. The configuration stays
+outside signoff/ until then, so CI does not run it.
+
+Two slips of the first drawing are worth keeping in mind. The fingers must follow the schematic's w/ng exactly: a
+108 um device drawn as eight 13.5 um fingers in place of eighteen 6 um ones carried 223 uA instead of 176 uA in the
+kit's model, and the first cut settled in 174 ns. And uneven coupling between the two sides turns the output
+common-mode drift into a slow differential error: flipping the straps in rows 2 and 4 of the array and keeping the
+virtual-ground and top-plate wires clear of neighbours took tt fast settling from 62.7 ns to 41.7 ns.
+
+On the extracted integrator (every other block on its schematic, bench int1_step, run of that configuration) the
+0.4 V step settles in 41.7 ns (tt), 34.1 ns (ss_hot), 45.7 ns (ss_cold, over the 45 ns limit) and 30.5 ns (ff_cold) at
+fast speed, and 61.3 ns to 102.0 ns at slow speed. The schematic reads 25.8 ns at tt fast. The step is about 6 % larger
+than on the schematic, so the extracted b1 is near 0.35: about 17 fF a side couples the Cs bottom-plate wiring onto
+the top plate and the virtual ground. Shielding those wires is the next step, with the two output pins (OTA output
+and the Ci plate) that the loops bench needs to probe between them.
+
+## Solver stops at the comparators' reset
+
+With the revised comparator the whole-circuit runs at reltol 3e-4 and xmu 0.45 stopped at a new place: when LATCH falls in PH2 and
+the four StrongARMs reset. A run saved at every node up to such a stop (modulator_dc at tt slow, stop at 2.009 us,
+clock 5, 9 ns after CLK fell) shows LATCH halfway down (0.78 V to 0.50 V in the last step, a slow edge at this
+corner), the tails turning off and DA, DB and the tail node of every StrongARM rising from 0 V to 0.14 V together,
+while the held inputs LP and LN are kicked 26 mV above VDD through the input devices' gates. The solver had taken steps
+of 0.2 to 0.46 ns into that edge, and then failed to converge at every smaller step down to its floor, with 1,212
+iterations spent on the last point. Nothing in the saved waveforms is discontinuous, and the comparators' outputs and
+the pointer logic's inputs sit at the rails, so the logic does not take part. Six of the first fourteen startup and
+modulator_dc runs of a `signoff run` stopped this way, each 9 to 14 ns after CLK fell, where LATCH falls.
+
+The same deck passed the stop with xmu at its default of 0.5, with gear, and with reltol 1e-4. With xmu at its default
+the startup runs at ss_cold fast, ss_hot fast and ss_cold slow and modulator_dc at ss_hot slow, which had stopped at
+1.31 us, 1.11 us, 11.21 us and 7.21 us, also ran past their stops at the same CPU cost, so the fixture leaves xmu at its default. Because
+a stop moves with any change, the reset itself is still the thing to mend: a reset that starts before the tail opens,
+or gentler reset devices on the regenerating nodes, checked on long runs at every corner before it is taken.
