@@ -371,6 +371,10 @@ modulator_dc runs of a `signoff run` stopped this way, each 9 to 14 ns after CLK
 
 The same deck passed the stop with xmu at its default of 0.5, with gear, and with reltol 1e-4. With xmu at its default
 the startup runs at ss_cold fast, ss_hot fast and ss_cold slow and modulator_dc at ss_hot slow, which had stopped at
-1.31 us, 1.11 us, 11.21 us and 7.21 us, also ran past their stops at the same CPU cost, so the fixture leaves xmu at its default. Because
-a stop moves with any change, the reset itself is still the thing to mend: a reset that starts before the tail opens,
-or gentler reset devices on the regenerating nodes, checked on long runs at every corner before it is taken.
+1.31 us, 1.11 us, 11.21 us and 7.21 us, also ran past their stops at the same CPU cost, so the fixture leaves xmu at its
+default. Because a stop moves with any change, that only moved the stops: in a first `bash .ci/run` with these
+settings, of the 20 whole-circuit runs that had ended when it was stopped, two stopped during a decision (startup at
+ss_cold slow, modulator_dc at ss_hot slow) and four band-edge sine runs stopped at the reset, 8.8 to 12.2 ns after CLK
+fell (tt fast, ss_cold at both speeds, ss_hot slow). The reset itself is the thing to mend: a reset that starts
+before the tail opens, or gentler reset devices on the regenerating nodes, checked on long runs at every corner before
+it is taken.
