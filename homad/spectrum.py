@@ -48,4 +48,5 @@ def plot(record, output, vdd=1.2, clock=10e6):
 
 
 if __name__ == "__main__":
-    plot(find_record(sys.argv[1]), sys.argv[2])
+    # the clock defaults to the fast speed's 10 MHz; give 2.5e6 for a slow run
+    plot(find_record(sys.argv[1]), sys.argv[2], clock=float(sys.argv[3]) if len(sys.argv) > 3 else 10e6)

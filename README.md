@@ -52,42 +52,51 @@ CLK's rise.
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` on a clean clone of commit e05d52d (2026-12-21), at the four
-corners and both speeds, on schematics with estimated wire loads. The commits after it change only documents, a
-comment, the pending list and the time limit of the sndr_tt bench, nothing that CI simulates or measures; the run of
-`bash .ci/run` on a clean clone of commit fccf69b gave the same figures, ended SIGNOFF OPEN and took 71 minutes. No
-model figures exist yet.
+All figures below come from one run of `bash .ci/run` on a clean clone of commit ffb8f3d (2026-12-21), at the four
+corners and both speeds, on schematics with estimated wire loads. It ended SIGNOFF OPEN and took 62 minutes. The
+commits after it change only documents, the reasons on the pending list and the demo target. A first run of the same design, stopped before its
+end, gave the same figures wherever both ran. No model figures exist yet, and no row is held on the drawn first
+integrator yet (doc/design_notes.md gives its first extracted settling times).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | OTA DC gain | at least 60 dB | 65.3 dB | ss_hot, fast | met |
-| first integrator settling, fast | at most 45 ns | 31.2 ns | ss_cold | met |
-| first integrator settling, slow | at most 180 ns | 82.0 ns | ss_cold | met |
-| first integrator phase margin, PH2 | at least 60 deg | 66.6 deg | ff_cold, fast | met |
-| second integrator phase margin, PH2 | at least 45 deg | 72.0 deg | ff_cold, slow | met |
-| CMFB phase margin | at least 45 deg | 85.4 deg | ss_hot, slow | met |
-| first integrator phase margin, PH1 | at least 60 deg | 66.1 deg | ff_cold, fast | met |
-| second integrator phase margin, PH1 | at least 45 deg | 64.7 deg | ss_hot, fast | met |
-| start-up | at most 64 clocks | 31 clocks | ss_cold, fast | open: the run stopped at ss_hot, fast |
-| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | ss_hot | open: the run stopped at tt, fast |
-| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 39.1 % FS | ff_cold, slow | open: missed at ff_cold |
+| first integrator settling, fast | at most 45 ns | 39.2 ns | ss_hot | met |
+| first integrator settling, slow | at most 180 ns | 78.1 ns | ss_cold | met |
+| first integrator phase margin, PH2 | at least 60 deg | 70.2 deg | ff_cold, fast | met |
+| second integrator phase margin, PH2 | at least 45 deg | 70.8 deg | ff_cold, slow | met |
+| CMFB phase margin | at least 45 deg | 87.7 deg | ss_hot, slow | met |
+| first integrator phase margin, PH1 | at least 60 deg | 69.3 deg | ff_cold, fast | met |
+| second integrator phase margin, PH1 | at least 45 deg | 64.9 deg | ss_hot, fast | met |
+| start-up | at most 64 clocks | 28 clocks | ss_cold, fast | open: the run stopped at ss_cold, slow |
+| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | ss_cold, ss_hot, ff_cold | open: the run stopped at ss_hot, slow |
+| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 15.7 % FS | tt, slow | open: four runs stopped |
 | SNDR on transistors, 1024 clocks | at least 60 dB | none | tt | open: the run does not finish in CI |
-| comparator offset sigma, 30 samples | at most 12 mV | 8.18 mV | tt | met |
-| power, fast | at most 1.7 mW | none | tt | open: the run stopped at tt, fast |
-| power, slow | at most 0.5 mW | 0.218 mW | tt | met |
-| SEL steady through PH2, quarter scale | 0 clocks | 0 clocks | every point that ran | open: the run stopped at tt, fast |
-| SEL steady through PH2, band-edge sine | 0 clocks | 1 clock | ss_cold, slow | open: missed |
+| comparator offset sigma, 30 samples | at most 12 mV | 1.78 mV | tt | met |
+| comparator decision at 0.1 mV | at most 1.5 ns | 1.35 ns | ss_hot | met |
+| power, fast | at most 1.7 mW | 1.14 mW | tt | met |
+| power, slow | at most 0.5 mW | 0.332 mW | tt | met |
+| SEL steady through PH2, quarter scale | 0 clocks | 0 clocks | seven points | open: the run stopped at ss_hot, slow |
+| SEL steady through PH2, band-edge sine | 0 clocks | 0 clocks | four points | open: four runs stopped |
 | pointer logic through its bridges | 0 errors | 0 errors | every corner | met |
 
-The held peak of the first integrator is 29.8 % FS at tt slow and 29.3 % FS at tt fast, and 21.2 % to 23.8 % FS at
-the slow corners. Where a run stopped, ngspice reported "timestep too small" at a comparator decision. The open rows
-and their reasons are in `signoff/pending`, and the stops and the CPU cost of a clock are in doc/design_notes.md.
+The held x1 peak reads 14.6 % to 15.7 % FS at the four points whose band-edge sine ran to its end (ff_cold at both
+speeds, ss_hot fast, tt slow), against 29.3 % to 39.1 % for the first cut with b1 = 0.5. The planted slip in the OTA (both PMOS cascode gates on the top sources' bias) is caught by the ota_gain row in the
+same run. Where a whole-circuit run stopped, ngspice reported "timestep too small" during a comparator decision or
+when LATCH fell and the comparators reset. The open rows and their reasons are in `signoff/pending`, and the stops and
+the CPU cost of a clock are in doc/design_notes.md.
 
-![Output spectrum at tt, fast](doc/spectrum_tt_fast.png)
+![Output spectrum at tt, slow](doc/spectrum_tt_slow.png)
 
-The plot is the output of the same CI run's modulator_sine bench at tt, fast (schematic, clocks 17 to 256), drawn by
+The plot is the output of the same CI run's modulator_sine bench at tt, slow (schematic, clocks 17 to 256), drawn by
 `python3 -m homad.spectrum`. The shaped quantization noise rises from the band edge (dashed) toward half the clock
-frequency.
+frequency. The run at tt, fast stopped at clock 123.
+
+![First integrator, drawn](doc/integrator1_layout.png)
+
+The first integrator as drawn by layout/integrator1.tcl (105 um by 207 um): the Cs1 and Ci1 array with its dummy ring
+at the top, the OTA rows below it and the two 2 pF load capacitors on the right. It has no DRC error, and LVS still
+fails on the estimated wire loads that its netlists carry.
 
 ## Pins
 
@@ -109,8 +118,9 @@ HOMAD needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its
 sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`).
 
-Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (about 30 to 40 minutes of
-CPU), and plot its output spectrum to `build/demo/spectrum.png`:
+Run the modulator at typical, slow speed, with a -6 dBFS sine at the band edge for 257 clocks (2,244 CPU-s with
+the machine loaded as in CI), and plot its output spectrum to `build/demo/spectrum.png`. The slow speed is used because the run at fast speed
+stops at a comparator reset (see the results above):
 
     make demo
 

@@ -6,7 +6,16 @@ The sign-off corners pair slow transistors with the low supply and worst-case pa
 
 The comparator bench runs 5 mismatch samples only, so its sigma is a coarse estimate, and the sign-off row still takes the number of samples that it states.
 
-Every figure below names the run that made it (bench, corner, speed) and the netlists that the run simulated. A row figure is compared with its limit in the sign-off configuration. You can find each run in the folder given to make crossings (CROSSINGS_DIR, build/crossings by default), under the name BENCH-CORNER-speedN, or BENCH-CORNER for a bench without a speed parameter.
+Every figure below names the run that made it (bench, corner, speed) and the netlists that the run simulated. A row figure is compared with its limit in the sign-off configuration.
+
+## Running
+
+Run make crossings from the project root. It simulates two runs at a time, each on one thread, and then writes this page again from the outputs of all the runs. The runs are kept in build/crossings, or in the folder that you give as CROSSINGS_DIR, under the name BENCH-CORNER-speedN, or BENCH-CORNER for a bench without a speed parameter. If one bench broke while its circuit was being edited, you can run that bench again alone and keep the other runs:
+
+```
+python3 -m homad.crossings run build/crossings --bench thresholds
+python3 -m homad.crossings write build/crossings doc/crossings.md
+```
 
 ## Corners
 
@@ -24,16 +33,10 @@ Every corner sets the same bench parameters: vrefp = 1, vrefn = 0.2, vcm = 0.6, 
 
 | Bench | Corner | Speed | Row | Netlist | What failed |
 |---|---|---|---|---|---|
-| thresholds | ss_cold_bcs | slow | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
-| thresholds | ss_hot_bcs | slow | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
-| thresholds | ff_cold_wcs | slow | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
-| thresholds | ss_cold | fast | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
-| thresholds | ff_hot_low | fast | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
-| thresholds | ss_cold_bcs | fast | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
-| thresholds | ss_hot_bcs | fast | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
-| thresholds | ff_cold_wcs | fast | - | schematic of summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice: Too few parameters for subcircuit type "quantizer" (instance: xxq), Simulation interrupted due to error! and 1 more) |
+| thresholds | ff_cold_wcs | slow | - | schematic of bias, summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice had not finished after 30 minutes (patience = 3 triples every time-out)) |
+| thresholds | ss_cold | fast | - | schematic of bias, summer, sg13g2_inv_1, ladder, comparator | the run failed (ngspice had not finished after 30 minutes (patience = 3 triples every time-out)) |
 | int1_step | ff_hot_low | fast | int1_settle_fast | schematic | 185.7 ns, limit at most 45 ns |
-| int1_step | ss_hot_bcs | fast | int1_settle_fast | schematic | 46.44 ns, limit at most 45 ns |
+| int1_step | ss_hot_bcs | fast | int1_settle_fast | schematic | 46.43 ns, limit at most 45 ns |
 | loops | ff_hot_low | fast | int1_pm_hold | schematic | 57.54 deg, limit at least 60 deg |
 | loops | ff_hot_low | fast | int1_pm | schematic | 58.62 deg, limit at least 60 deg |
 
@@ -66,6 +69,11 @@ Every corner sets the same bench parameters: vrefp = 1, vrefn = 0.2, vcm = 0.6, 
 | dwa_cosim_errors | at most 0 errors | dwa_cosim | ss_cold_bcs | - | 0 | errors | schematic | met |
 | dwa_cosim_errors | at most 0 errors | dwa_cosim | ss_hot_bcs | - | 0 | errors | schematic | met |
 | dwa_cosim_errors | at most 0 errors | dwa_cosim | ff_cold_wcs | - | 0 | errors | schematic | met |
+| comparator_decision | at most 1.5 ns | comparator | ss_cold | - | 1.277 | ns | schematic | met |
+| comparator_decision | at most 1.5 ns | comparator | ff_hot_low | - | 0.9172 | ns | schematic | met |
+| comparator_decision | at most 1.5 ns | comparator | ss_cold_bcs | - | 1.266 | ns | schematic | met |
+| comparator_decision | at most 1.5 ns | comparator | ss_hot_bcs | - | 1.337 | ns | schematic | met |
+| comparator_decision | at most 1.5 ns | comparator | ff_cold_wcs | - | 0.5375 | ns | schematic | met |
 | ota_gain | at least 60 dB | ota | ss_cold | slow | 79.28 (worst of 2) | dB | schematic | met |
 | ota_gain | at least 60 dB | ota | ff_hot_low | slow | 65.73 | dB | schematic | met |
 | ota_gain | at least 60 dB | ota | ss_cold_bcs | slow | 78.66 (worst of 2) | dB | schematic | met |
@@ -78,14 +86,14 @@ Every corner sets the same bench parameters: vrefp = 1, vrefn = 0.2, vcm = 0.6, 
 | ota_gain | at least 60 dB | ota | ff_cold_wcs | fast | 75.83 | dB | schematic | met |
 | int1_settle_fast | at most 45 ns | int1_step | ss_cold | fast | 29.28 | ns | schematic | met |
 | int1_settle_fast | at most 45 ns | int1_step | ff_hot_low | fast | 185.7 | ns | schematic | missed |
-| int1_settle_fast | at most 45 ns | int1_step | ss_cold_bcs | fast | 27.64 | ns | schematic | met |
-| int1_settle_fast | at most 45 ns | int1_step | ss_hot_bcs | fast | 46.44 | ns | schematic | missed |
-| int1_settle_fast | at most 45 ns | int1_step | ff_cold_wcs | fast | 23.88 | ns | schematic | met |
-| int1_settle_slow | at most 180 ns | int1_step | ss_cold | slow | 91.28 | ns | schematic | met |
-| int1_settle_slow | at most 180 ns | int1_step | ff_hot_low | slow | 76.47 | ns | schematic | met |
-| int1_settle_slow | at most 180 ns | int1_step | ss_cold_bcs | slow | 72.03 | ns | schematic | met |
-| int1_settle_slow | at most 180 ns | int1_step | ss_hot_bcs | slow | 66.14 | ns | schematic | met |
-| int1_settle_slow | at most 180 ns | int1_step | ff_cold_wcs | slow | 54.34 | ns | schematic | met |
+| int1_settle_fast | at most 45 ns | int1_step | ss_cold_bcs | fast | 27.63 | ns | schematic | met |
+| int1_settle_fast | at most 45 ns | int1_step | ss_hot_bcs | fast | 46.43 | ns | schematic | missed |
+| int1_settle_fast | at most 45 ns | int1_step | ff_cold_wcs | fast | 23.89 | ns | schematic | met |
+| int1_settle_slow | at most 180 ns | int1_step | ss_cold | slow | 78.14 | ns | schematic | met |
+| int1_settle_slow | at most 180 ns | int1_step | ff_hot_low | slow | 67.57 | ns | schematic | met |
+| int1_settle_slow | at most 180 ns | int1_step | ss_cold_bcs | slow | 72.01 | ns | schematic | met |
+| int1_settle_slow | at most 180 ns | int1_step | ss_hot_bcs | slow | 66.24 | ns | schematic | met |
+| int1_settle_slow | at most 180 ns | int1_step | ff_cold_wcs | slow | 54.32 | ns | schematic | met |
 | int1_pm | at least 60 deg | loops | ss_cold | slow | 75.85 | deg | schematic | met |
 | int1_pm | at least 60 deg | loops | ff_hot_low | slow | 63.35 | deg | schematic | met |
 | int1_pm | at least 60 deg | loops | ss_cold_bcs | slow | 73.3 | deg | schematic | met |
@@ -116,11 +124,11 @@ Every corner sets the same bench parameters: vrefp = 1, vrefn = 0.2, vcm = 0.6, 
 | cm_pm | at least 45 deg | loops | ss_cold_bcs | fast | 95.13 (worst of 2) | deg | schematic | met |
 | cm_pm | at least 45 deg | loops | ss_hot_bcs | fast | 96.16 (worst of 2) | deg | schematic | met |
 | cm_pm | at least 45 deg | loops | ff_cold_wcs | fast | 89.37 (worst of 2) | deg | schematic | met |
-| comparator_offset | at most 12 mV | comparator | ss_cold | - | 1.641 (sigma of 5 samples) | mV | schematic | met |
-| comparator_offset | at most 12 mV | comparator | ff_hot_low | - | 1.967 (sigma of 5 samples) | mV | schematic | met |
-| comparator_offset | at most 12 mV | comparator | ss_cold_bcs | - | 1.664 (sigma of 5 samples) | mV | schematic | met |
-| comparator_offset | at most 12 mV | comparator | ss_hot_bcs | - | 1.991 (sigma of 5 samples) | mV | schematic | met |
-| comparator_offset | at most 12 mV | comparator | ff_cold_wcs | - | 1.373 (sigma of 5 samples) | mV | schematic | met |
+| comparator_offset | at most 12 mV | comparator | ss_cold | - | 1.492 (sigma of 5 samples) | mV | schematic | met |
+| comparator_offset | at most 12 mV | comparator | ff_hot_low | - | 1.924 (sigma of 5 samples) | mV | schematic | met |
+| comparator_offset | at most 12 mV | comparator | ss_cold_bcs | - | 1.523 (sigma of 5 samples) | mV | schematic | met |
+| comparator_offset | at most 12 mV | comparator | ss_hot_bcs | - | 1.895 (sigma of 5 samples) | mV | schematic | met |
+| comparator_offset | at most 12 mV | comparator | ff_cold_wcs | - | 1.273 (sigma of 5 samples) | mV | schematic | met |
 
 ## Other figures
 
@@ -128,15 +136,15 @@ These figures have no row. Each column is one run of the bench in the heading, a
 
 ### thresholds
 
-Netlists: schematic of summer, sg13g2_inv_1, ladder, comparator.
+Netlists: schematic of bias, summer, sg13g2_inv_1, ladder, comparator.
 
-| Figure | ss_cold slow | ff_hot_low slow |
-|---|---|---|
-| thr0 | -0.574 | -0.618 |
-| thr1 | -0.226 | -0.214 |
-| thr2 | 0.226 | 0.214 |
-| thr3 | 0.574 | 0.618 |
-| k_summer | 0.14497 | 0.14227 |
+| Figure | ss_cold slow | ff_hot_low slow | ss_cold_bcs slow | ss_hot_bcs slow | ff_hot_low fast | ss_cold_bcs fast | ss_hot_bcs fast | ff_cold_wcs fast |
+|---|---|---|---|---|---|---|---|---|
+| thr0 | -0.6 | -0.6 | -0.612 | -0.6 | -0.60602 | -0.61802 | -0.60602 | -0.60002 |
+| thr1 | -0.2 | -0.2 | -0.206 | -0.2 | -0.20002 | -0.20602 | -0.20002 | -0.20002 |
+| thr2 | 0.2 | 0.2 | 0.206 | 0.2 | 0.19998 | 0.20598 | 0.19998 | 0.19998 |
+| thr3 | 0.6 | 0.6 | 0.612 | 0.6 | 0.60598 | 0.61798 | 0.60598 | 0.59998 |
+| k_summer | 0.10769 | 0.1075 | 0.10665 | 0.10729 | 0.10661 | 0.10587 | 0.10654 | 0.10715 |
 
 ### int1_step
 
@@ -144,16 +152,8 @@ Netlists: schematic of sg13g2_inv_2, sg13g2_inv_1, clkgen, bias, summer and 4 mo
 
 | Figure | ss_cold slow | ff_hot_low slow | ss_cold_bcs slow | ss_hot_bcs slow | ff_cold_wcs slow | ss_cold fast | ff_hot_low fast | ss_cold_bcs fast | ss_hot_bcs fast | ff_cold_wcs fast |
 |---|---|---|---|---|---|---|---|---|---|---|
-| settle_error_pct | 5.3708e-06 | 0.00035327 | -3.3644e-05 | 0.0016649 | 0.00015905 | -0.052802 | -0.0056295 | -0.041736 | -0.1313 | -0.0013777 |
-| ph2_ns | 194.09 | 195.3 | 194.17 | 193.27 | 197.08 | 44.084 | 45.299 | 44.175 | 43.27 | 47.08 |
-
-### comparator
-
-Netlists: schematic of bias, summer, ladder, comparator, sg13g2_inv_1.
-
-| Figure | ss_cold | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|
-| decision_ns | 1.2868..1.3274(sigma 0.0179) | 0.8487..0.9294(sigma 0.0334) | 1.2595..1.3032(sigma 0.0175) | 1.3056..1.3646(sigma 0.0225) | 0.5289..0.5581(sigma 0.0116) |
+| settle_error_pct | 3.7815e-05 | 0.031465 | -3.316e-05 | 0.0016695 | 0.00015952 | -0.053018 | -0.0053729 | -0.041844 | -0.13116 | -0.0013761 |
+| ph2_ns | 194.09 | 195.3 | 194.18 | 193.27 | 197.08 | 44.083 | 45.299 | 44.174 | 43.269 | 47.081 |
 
 ### clkgen
 

@@ -359,22 +359,61 @@ and the Ci plate) that the loops bench needs to probe between them.
 
 ## Solver stops at the comparators' reset
 
-With the revised comparator the whole-circuit runs at reltol 3e-4 and xmu 0.45 stopped at a new place: when LATCH falls in PH2 and
-the four StrongARMs reset. A run saved at every node up to such a stop (modulator_dc at tt slow, stop at 2.009 us,
-clock 5, 9 ns after CLK fell) shows LATCH halfway down (0.78 V to 0.50 V in the last step, a slow edge at this
+With the revised comparator the whole-circuit runs at reltol 3e-4 and xmu 0.45 stopped at a new place: when LATCH
+falls in PH2 and the four StrongARMs reset. A run saved at every node up to such a stop (modulator_dc at tt slow,
+stop at 2.009 us, clock 5, 9 ns after CLK fell) shows LATCH halfway down (0.78 V to 0.50 V in the last step, a slow edge at this
 corner), the tails turning off and DA, DB and the tail node of every StrongARM rising from 0 V to 0.14 V together,
 while the held inputs LP and LN are kicked 26 mV above VDD through the input devices' gates. The solver had taken steps
 of 0.2 to 0.46 ns into that edge, and then failed to converge at every smaller step down to its floor, with 1,212
 iterations spent on the last point. Nothing in the saved waveforms is discontinuous, and the comparators' outputs and
-the pointer logic's inputs sit at the rails, so the logic does not take part. Six of the first fourteen startup and
-modulator_dc runs of a `signoff run` stopped this way, each 9 to 14 ns after CLK fell, where LATCH falls.
+the pointer logic's inputs sit at the rails, so the logic does not take part. Six startup and modulator_dc runs of a
+`signoff run` stopped this way before that run was ended, each 9 to 14 ns after CLK fell, where LATCH falls.
 
 The same deck passed the stop with xmu at its default of 0.5, with gear, and with reltol 1e-4. With xmu at its default
 the startup runs at ss_cold fast, ss_hot fast and ss_cold slow and modulator_dc at ss_hot slow, which had stopped at
 1.31 us, 1.11 us, 11.21 us and 7.21 us, also ran past their stops at the same CPU cost, so the fixture leaves xmu at its
-default. Because a stop moves with any change, that only moved the stops: in a first `bash .ci/run` with these
-settings, of the 20 whole-circuit runs that had ended when it was stopped, two stopped during a decision (startup at
-ss_cold slow, modulator_dc at ss_hot slow) and four band-edge sine runs stopped at the reset, 8.8 to 12.2 ns after CLK
-fell (tt fast, ss_cold at both speeds, ss_hot slow). The reset itself is the thing to mend: a reset that starts
+default. Because a stop moves with any change, that only moved the stops. In the `bash .ci/run` of commit ffb8f3d six
+of the 24 whole-circuit runs stopped: two during a decision (startup at ss_cold slow, clock 69, and modulator_dc at
+ss_hot slow, clock 105, 2.5 ns and 1.4 ns after CLK fell) and four band-edge sine runs at the reset, 8.8 to 12.2 ns
+after CLK fell (tt fast at clock 123, ss_cold fast at clock 45, ss_cold slow at clock 169, ss_hot slow at clock 24).
+The first cut had lost two of its 24 runs, both during a decision. The reset itself is the thing to mend: a reset that starts
 before the tail opens, or gentler reset devices on the regenerating nodes, checked on long runs at every corner before
 it is taken.
+
+## CPU per clock, third round
+
+ngspice's counters (`rusage all`) in modulator_dc, 145 clocks, whole modulator on schematics with the revised loop and
+comparator, trapezoidal integration at reltol 3e-4, eight runs sharing the 8 cores in `bash .ci/run`:
+
+| point | iterations a clock | CPU-s a clock |
+|---|---|---|
+| tt, fast | 1225 | 9.1 |
+| tt, slow | 1247 | 9.2 |
+| ss_cold, fast | 1198 | 8.7 |
+| ss_cold, slow | 1203 | 8.7 |
+
+The four comparators now hold 148 transistors (116 before), and the cost of a clock is the same as the first
+comparator's at the same settings. The budget of 2.5 s a clock is not met, so sndr_tt still cannot run inside CI.
+
+## Crossing corners (open)
+
+`make crossings` ran every block bench of the revised circuit at the crossings that the supply and temperature
+ranges allow (doc/crossings.md holds every figure). The first integrator misses three rows there. At fast and hot
+on the low supply (ff_hot_low) its 0.4 V step reads 185.7 ns against 45 ns, although the output is inside 0.1 % at the
+normal end of PH2 (settle_error_pct -0.0056 %) and drifts out again later in the stretched phase, from whose end the
+bench takes the settled value. OTA1's common-mode loop is slow at that corner (1.4 MHz), but the cause of the drift is
+not yet confirmed. The phase margins at ff_hot_low fast read 58.6 deg in PH2 and 57.5 deg in PH1 against 60. With the
+best-case passives at ss_hot (ss_hot_bcs) the step settles in 46.4 ns, just over 45. The comparator, the clock
+generator and the pointer logic meet their rows at every crossing. These cases stay on the pending list until the
+OTA is mended for them.
+
+## CI run of commit ffb8f3d
+
+`bash .ci/run` on a clean clone of commit ffb8f3d, with an empty HOME, took 3714 s (62 minutes) on 8 cores and ended
+SIGNOFF OPEN. The specification check took 3692 s of it. It is shorter than the last landing's 71 minutes because
+four band-edge sine runs stopped early and the sndr_tt runs are stopped at 2 minutes, not because a clock got cheaper.
+An earlier run of the same design, stopped once its figures were known, gave the same figures and the same stops
+wherever both ran. The held x1 peak reads 14.6 % to 15.7 % FS at the four sine points that ran to their end, the
+power at tt is 1.14 mW fast and 0.332 mW slow, and decision_error_v stays under 0.17 V on the loop scale (ff_cold),
+against 0.2 to 0.38 V for the first cut.
+
