@@ -417,3 +417,16 @@ wherever both ran. The held x1 peak reads 14.6 % to 15.7 % FS at the four sine p
 power at tt is 1.14 mW fast and 0.332 mW slow, and decision_error_v stays under 0.17 V on the loop scale (ff_cold),
 against 0.2 to 0.38 V for the first cut.
 
+## Mismatch runs (incomplete)
+
+`make mismatch` ran beside the CI runs at the lowest priority, so most of its runs reached their time limits before
+they had the CPU to finish. What ended, all at tt on schematics:
+
+| run | figure |
+|---|---|
+| modulator_dc, fast, samples 1 and 3 | mean-code error 0.39 % FS each, SEL steady in every PH2, decision_error_v 0.063 and 0.054 V, power 1.14 mW |
+| modulator_dc, fast, sample 2 | stopped with "timestep too small" at clock 117 |
+| thresholds, fast, samples 9 and 10 | -0.612, -0.182, 0.194, 0.624 V and -0.630, -0.224, 0.194, 0.630 V on the loop scale |
+
+Two samples are too few for a sigma, so the thresholds rows and the slow modulator samples wait for a run of their own.
+
