@@ -113,7 +113,7 @@ repository that covers it. Rows marked *later* name a part that is not built yet
    * - Comparator offset of 8.2 mV at an effective k of 0.093 is 88 mV on the loop scale.
      - serious
      - A preamplifier with output offset storage ahead of each StrongARM, auto-zeroed in PH2.
-     - comparator (row comparator_offset); make mismatch (thresholds, ten samples); later: model (row sndr)
+     - comparator (row comparator_offset); make mismatch (thresholds, ten samples: sigma 13.2 to 19.8 mV on the loop scale); later: model (row sndr)
    * - The loops bench found no crossing at ss_cold fast.
      - serious
      - The operating point diverged from zero and ngspice fell back to a short transient. The bench now starts it at

@@ -426,7 +426,26 @@ they had the CPU to finish. What ended, all at tt on schematics:
 |---|---|
 | modulator_dc, fast, samples 1 and 3 | mean-code error 0.39 % FS each, SEL steady in every PH2, decision_error_v 0.063 and 0.054 V, power 1.14 mW |
 | modulator_dc, fast, sample 2 | stopped with "timestep too small" at clock 117 |
-| thresholds, fast, samples 9 and 10 | -0.612, -0.182, 0.194, 0.624 V and -0.630, -0.224, 0.194, 0.630 V on the loop scale |
 
-Two samples are too few for a sigma, so the thresholds rows and the slow modulator samples wait for a run of their own.
+The slow modulator samples wait for a run of their own. The thresholds bench's ten samples were then run alone
+(`signoff sim mismatch/homad.toml thresholds --corner tt`, fast speed, schematic). The loop-scale thresholds of each
+sample (V):
+
+| sample | -0.6 | -0.2 | +0.2 | +0.6 |
+|---|---|---|---|---|
+| 1 | -0.612 | -0.230 | 0.188 | 0.642 |
+| 2 | -0.618 | -0.194 | 0.206 | 0.612 |
+| 3 | -0.612 | -0.194 | 0.206 | 0.606 |
+| 4 | -0.576 | -0.194 | 0.230 | 0.624 |
+| 5 | -0.618 | -0.200 | 0.212 | 0.600 |
+| 6 | -0.606 | -0.182 | 0.224 | 0.630 |
+| 7 | -0.636 | -0.224 | 0.212 | 0.636 |
+| 8 | -0.576 | -0.200 | 0.206 | 0.636 |
+| 9 | -0.612 | -0.182 | 0.194 | 0.624 |
+| 10 | -0.630 | -0.224 | 0.194 | 0.630 |
+| sigma | 19.8 mV | 17.5 mV | 13.2 mV | 13.9 mV |
+
+Every threshold's sigma is inside the 20 mV of rows threshold0_sigma to threshold3_sigma, the -0.6 V one only just.
+The figures fall on a 6 mV grid of the bench's input ramp, which is its resolution here. The model takes these
+thresholds per sample.
 
