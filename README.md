@@ -54,9 +54,9 @@ CLK's rise.
 
 All figures below come from one run of `bash .ci/run` on a clean clone of commit ffb8f3d (2026-12-21), at the four
 corners and both speeds, on schematics with estimated wire loads. It ended SIGNOFF OPEN and took 62 minutes. The
-commits after it change only documents, the reasons on the pending list and the demo target. A first run of the same design, stopped before its
-end, gave the same figures wherever both ran. No model figures exist yet, and no row is held on the drawn first
-integrator yet (doc/design_notes.md gives its first extracted settling times).
+commits after it change only documents, the reasons on the pending list and the demo target. A first run of the same
+design, stopped before its end, gave the same figures wherever both ran. No model figures exist yet, and no row is
+held on the drawn first integrator yet (doc/design_notes.md gives its first extracted settling times).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -81,11 +81,12 @@ integrator yet (doc/design_notes.md gives its first extracted settling times).
 | pointer logic through its bridges | 0 errors | 0 errors | every corner | met |
 
 The held x1 peak reads 14.6 % to 15.7 % FS at the four points whose band-edge sine ran to its end (ff_cold at both
-speeds, ss_hot fast, tt slow), against 29.3 % to 39.1 % for the first cut with b1 = 0.5. Outside CI, ten mismatch samples of the thresholds bench (`make mismatch`, tt, schematic) read a loop-scale sigma of
-13.2 mV to 19.8 mV for the four thresholds, inside the 20 mV of their rows. The planted slip in the OTA (both PMOS cascode gates on the top sources' bias) is caught by the ota_gain row in the
-same run. Where a whole-circuit run stopped, ngspice reported "timestep too small" during a comparator decision or
-when LATCH fell and the comparators reset. The open rows and their reasons are in `signoff/pending`, and the stops and
-the CPU cost of a clock are in doc/design_notes.md.
+speeds, ss_hot fast, tt slow), against 29.3 % to 39.1 % for the first cut with b1 = 0.5. Outside CI, ten mismatch
+samples of the thresholds bench (`make mismatch`, tt, schematic) read a loop-scale sigma of 13.2 mV to 19.8 mV for the
+four thresholds, inside the 20 mV of their rows. The planted slip in the OTA (both PMOS cascode gates on the top
+sources' bias) is caught by the ota_gain row in the same run. Where a whole-circuit run stopped, ngspice reported
+"timestep too small" during a comparator decision or when LATCH fell and the comparators reset. The open rows and
+their reasons are in `signoff/pending`, and the stops and the CPU cost of a clock are in doc/design_notes.md.
 
 ![Output spectrum at tt, slow](doc/spectrum_tt_slow.png)
 
