@@ -15,7 +15,8 @@ vcm vcm_s 0 {vcm}
 rcm vcm_s vcm 50
 ibias 0 ibias {ibias}
 ribias ibias 0 10meg
-vspeed speed 0 {vdd}
+vspeed speedsrc 0 {vdd}
+rspeed speedsrc speed 1k
 xbias ibias speed vbp vbpc vbn vbnc vdd vss bias
 
 * integrator outputs held at common mode

@@ -28,7 +28,7 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 
 | block | source | design |
 |---|---|---|
-| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 411 uA at tt, fast (bench ota, schematic) |
+| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 411 uA at tt, fast (bench ota in the CI run of commit ffb8f3d, schematic) |
 | bias | cells/bias.sch | IBIAS mirror and cascode biases; SPEED switches the mirror legs 4:1 |
 | dac_unit | cells/dac_unit.sch | one DAC element's bottom-plate switches, input transmission gates in PH1, VREFP or VREFN in PH2 |
 | summer | cells/summer.sch | C0, C1, C2 a side (2, 12 and 3 units of 25 fF); bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |
@@ -37,7 +37,7 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 | clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK; each phase starts from a ramp node on a capacitor, with kit inverters as drivers and no resistor; 43 transistors |
 | integrator1 | netlist/integrator1.spice | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.75 pF, 2 pF output load, reset switches; capacitor values in netlist/integrator_caps.spice, which the benches read too |
 | integrator2 | netlist/integrator2.spice | OTA, Cs2 0.25 pF, Ci2 0.125 pF, 0.49 pF output load, reset switches |
-| quantizer | netlist/quantizer.spice | ladder and four comparators; the taps sit 21.5 mV and 64.5 mV apart for thresholds of +-0.2 V and +-0.6 V on the loop scale |
+| quantizer | netlist/quantizer.spice | ladder and four comparators; the ladder is designed for taps 21.5 mV and 64.5 mV apart at kit nominal (design values, not a sign-off figure), set from the thresholds bench for thresholds of +-0.2 V and +-0.6 V on the loop scale |
 | dwa | rtl/dwa.sv, netlist/dwa.spice | pointer logic in Icarus through d_cosim, with its bridges and output inverters; SEL is held from PH2's rise to the next decision |
 | homad | netlist/homad.spice | the modulator |
 
