@@ -8,9 +8,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout demo test unit signoff crossings mismatch clean
+.PHONY: all netlist drawn rtl layout demo test unit signoff crossings mismatch clean
 
-all: netlist rtl
+all: netlist drawn rtl layout
 
 # netlist leaf cells
 netlist: $(NETLISTS)
@@ -19,6 +19,21 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	$(XSCHEM) -o $(dir $@) $<
 	@test -s $@
+
+# the netlists that the drawn first integrator is matched against: its own and its leaves' without the
+# estimated wire loads, which its extraction replaces
+DRAWN := build/drawn/ota.spice build/drawn/dac_unit.spice build/drawn/integrator1.spice
+
+drawn: $(DRAWN)
+
+build/drawn/%.spice: build/netlist/%.spice
+	@mkdir -p $(dir $@)
+	grep -v cparasitic $< > $@
+
+# its capacitor values come in through the configuration, ahead of it
+build/drawn/integrator1.spice: netlist/integrator1.spice
+	@mkdir -p $(dir $@)
+	grep -v 'cparasitic\|^\.include' $< > $@
 
 # compile the pointer logic for d_cosim
 rtl: build/rtl/dwa.vvp
@@ -50,7 +65,10 @@ unit:
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/homad.toml
+	signoff run signoff/integrator1.toml; \
+	integrator1=$$?; \
+	signoff run signoff/homad.toml; \
+	exit $$((integrator1 | $$?))
 
 test: unit signoff
 

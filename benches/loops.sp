@@ -202,12 +202,20 @@ let m3 = abs(t3)
 let m4 = abs(t4)
 let mc1 = abs(tc1)
 let mc2 = abs(tc2)
-let p1 = 180 + cph(t1) * 180 / pi
-let p2 = 180 + cph(t2) * 180 / pi
-let p3 = 180 + cph(t3) * 180 / pi
-let p4 = 180 + cph(t4) * 180 / pi
-let pc1 = 180 + cph(tc1) * 180 / pi
-let pc2 = 180 + cph(tc2) * 180 / pi
+* The continuous phase can gain a whole turn where the loop gain passes close to the origin at low frequency (the
+* extracted OTA does so), so each phase is taken into (-360, 0] deg before the margin is read.
+let a1 = cph(t1) * 180 / pi
+let a2 = cph(t2) * 180 / pi
+let a3 = cph(t3) * 180 / pi
+let a4 = cph(t4) * 180 / pi
+let ac1 = cph(tc1) * 180 / pi
+let ac2 = cph(tc2) * 180 / pi
+let p1 = 180 + a1 - 360 * ceil(a1 / 360)
+let p2 = 180 + a2 - 360 * ceil(a2 / 360)
+let p3 = 180 + a3 - 360 * ceil(a3 / 360)
+let p4 = 180 + a4 - 360 * ceil(a4 / 360)
+let pc1 = 180 + ac1 - 360 * ceil(ac1 / 360)
+let pc2 = 180 + ac2 - 360 * ceil(ac2 / 360)
 
 * report crossover and margin of each loop
 meas ac f1 when m1=1 fall=1

@@ -88,3 +88,23 @@ C {lab_pin.sym} 860 50 0 1 {name=l52 sig_type=std_logic lab=BOTN}
 C {lab_pin.sym} 820 80 0 0 {name=l53 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 860 110 0 1 {name=l54 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 860 80 0 1 {name=l55 sig_type=std_logic lab=VSS}
+T {estimated wire loads} 0 300 0 0 0.3 0.3 {}
+T {1 fF on the short gate nets, 2 fF on BOTP and BOTN, which run out to the Cs1 units} 0 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 40 420 0 0 {name=CW0 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 40 390 0 0 {name=l56 sig_type=std_logic lab=gpp}
+C {lab_pin.sym} 40 450 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 120 420 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 120 390 0 0 {name=l58 sig_type=std_logic lab=gnn}
+C {lab_pin.sym} 120 450 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 420 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 200 390 0 0 {name=l60 sig_type=std_logic lab=gnp}
+C {lab_pin.sym} 200 450 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 280 420 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 280 390 0 0 {name=l62 sig_type=std_logic lab=gpn}
+C {lab_pin.sym} 280 450 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 360 420 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 390 0 0 {name=l64 sig_type=std_logic lab=BOTP}
+C {lab_pin.sym} 360 450 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 440 420 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 440 390 0 0 {name=l66 sig_type=std_logic lab=BOTN}
+C {lab_pin.sym} 440 450 0 0 {name=l67 sig_type=std_logic lab=VSS}

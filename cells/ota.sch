@@ -128,6 +128,45 @@ C {lab_pin.sym} 920 -110 0 1 {name=l81 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 -80 0 0 {name=l82 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 920 -50 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -80 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {Wire loads} -100 170 0 0 0.3 0.3 {}
+T {Estimated before layout: 5 fF on TAIL, FP, FN, OUTP, OUTN and CMC, which join several device groups;} -100 430 0 0 0.2 0.2 {}
+T {3 fF on PP, PN, INP and INN; 2 fF on GP and GN} -100 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -100 250 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -100 220 0 0 {name=l85 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -100 280 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -20 250 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -20 220 0 0 {name=l87 sig_type=std_logic lab=FP}
+C {lab_pin.sym} -20 280 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 60 250 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 60 220 0 0 {name=l89 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 60 280 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 140 250 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 140 220 0 0 {name=l91 sig_type=std_logic lab=PP}
+C {lab_pin.sym} 140 280 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 220 250 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 220 220 0 0 {name=l93 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 220 280 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 220 0 0 {name=l95 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 300 280 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -100 370 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -100 340 0 0 {name=l97 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} -100 400 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -20 370 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -20 340 0 0 {name=l99 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} -20 400 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 60 370 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 60 340 0 0 {name=l101 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 60 400 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 140 370 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 140 340 0 0 {name=l103 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 140 400 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 220 370 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 220 340 0 0 {name=l105 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 220 400 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 370 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 340 0 0 {name=l107 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 300 400 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {Switched-capacitor common-mode feedback} 1200 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 -650 0 0 {name=CC1 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 -680 0 0 {name=l109 sig_type=std_logic lab=OUTP}

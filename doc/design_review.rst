@@ -76,9 +76,10 @@ repository that covers it. Rows marked *later* name a part that is not built yet
    * - Only one extracted figure would be held on the drawn first integrator, so wiring at the virtual ground could
        take settling or phase margin past its limit with CI green.
      - serious
-     - The drawn integrator's configuration of kind analog is to hold ota_gain, int1_settle_fast, int1_settle_slow
-       and int1_pm on the extracted netlist at every corner and speed.
-     - later: the first integrator's layout (pending)
+     - The drawn integrator has its configuration of kind analog, with DRC, LVS and int1_settle_fast on its
+       extraction at every corner. ota_gain and int1_pm are not yet measured on the extraction, and the
+       whole-circuit runs stay on schematics, because the extracted netlist doubles the cost of a clock.
+     - signoff/integrator1.toml; pending: int1_layout
    * - The second integrator is least stable in PH1, where Cs2 leaves the loop and the feedback factor rises to
        about 0.7, but margin is checked only in PH2.
      - serious

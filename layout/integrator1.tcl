@@ -378,8 +378,8 @@ set dummy [nmos 4 1.5 VSS VSS VSS]
 lappend ota_rows [list n VSS [list \
     [nmos 0.5 0.13 PH1 X1P TP1] [nmos 0.5 0.13 PH1 CMC BP1] [nmos 0.5 0.13 PH2 VCM TP1] [nmos 0.5 0.13 PH2 VBN BP1] \
     [nmos 1 0.13 RST CMC VBN] \
-    $dummy [nmos 0.5 0.5 VBNC GP VDD] [nmos 5 1 FP VSS GP VSS] {*}[pattern ABBAAB $a $b] \
-    [nmos 5 1 FN VSS GN VSS] [nmos 0.5 0.5 VBNC GN VDD] $dummy \
+    $dummy [nmos 0.5 0.5 VBNC GP VDD] [nmos 5 1 FP VSS GP VSS GP VSS] {*}[pattern ABBAAB $a $b] \
+    [nmos 5 1 FN VSS GN VSS GN VSS] [nmos 0.5 0.5 VBNC GN VDD] $dummy \
     [nmos 0.5 0.13 PH2 VBN BP2] [nmos 0.5 0.13 PH2 VCM TP2] [nmos 0.5 0.13 PH1 CMC BP2] [nmos 0.5 0.13 PH1 X1N TP2]]]
 
 set a [pmos 6 0.5 VBPC PP X1P PP]
@@ -387,7 +387,7 @@ set b [pmos 6 0.5 VBPC PN X1N PN]
 set dummy [pmos 6 0.5 VDD VDD VDD]
 lappend ota_rows [list p VDD [list \
     [pmos 1 0.13 PH1B TP1 X1P] [pmos 1 0.13 PH1B BP1 CMC] [pmos 1 0.13 PH2B TP1 VCM] [pmos 1 0.13 PH2B BP1 VBN] \
-    $dummy [pmos 8 1 VBP VDD GP] {*}[pattern ABBAAB $a $b] [pmos 8 1 VBP VDD GN] $dummy \
+    $dummy [pmos 8 1 VBP VDD GP VDD] {*}[pattern ABBAAB $a $b] [pmos 8 1 VBP VDD GN VDD] $dummy \
     [pmos 1 0.13 PH2B BP2 VBN] [pmos 1 0.13 PH2B TP2 VCM] [pmos 1 0.13 PH1B BP2 CMC] [pmos 1 0.13 PH1B TP2 X1N]]]
 
 set a [pmos 8 1 VBP VDD PP VDD]

@@ -35,7 +35,7 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 | comparator | cells/comparator.sch | preamplifier (gain about 5) with signal and reference pairs and output offset storage, auto-zeroed in PH2; StrongARM with 10 fF on its regenerating nodes; output latch written only while LATCH is high |
 | ladder | cells/ladder.sch | rppd string from VREFP to VREFN, four threshold taps and VCMI, each decoupled by MIM |
 | clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK; each phase starts from a ramp node on a capacitor, with kit inverters as drivers and no resistor; 43 transistors |
-| integrator1 | netlist/integrator1.spice | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.75 pF, 2 pF output load, reset switches; capacitor values in netlist/integrator_caps.spice, which the benches read too |
+| integrator1 | netlist/integrator1.spice, layout/integrator1.tcl | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.75 pF, 2 pF output load, reset switches; capacitor values in netlist/integrator_caps.spice, which the benches and the layout read too; drawn, with DRC, LVS and the extracted settling row in signoff/integrator1.toml |
 | integrator2 | netlist/integrator2.spice | OTA, Cs2 0.25 pF, Ci2 0.125 pF, 0.49 pF output load, reset switches |
 | quantizer | netlist/quantizer.spice | ladder and four comparators; the ladder is designed for taps 21.5 mV and 64.5 mV apart at kit nominal (design values, not a sign-off figure), set from the thresholds bench for thresholds of +-0.2 V and +-0.6 V on the loop scale |
 | dwa | rtl/dwa.sv, netlist/dwa.spice | pointer logic in Icarus through d_cosim, with its bridges and output inverters; SEL is held from PH2's rise to the next decision |
@@ -126,19 +126,18 @@ stops at a comparator reset (see the results above):
 
     make demo
 
-Run the measurement tests and every bench at every corner (`signoff run signoff/homad.toml`):
+Run the measurement tests, the drawn first integrator's checks (`signoff run signoff/integrator1.toml`: DRC, LVS, its settling row and the planted layout slip) and every bench at every corner (`signoff run signoff/homad.toml`):
 
     make test
 
 `.ci/run` installs the Python packages and runs `make test` from an empty home folder.
 
-Three longer runs are made by hand and never in CI, and their results are recorded in the documents:
+Two longer runs are made by hand and never in CI, and their results are recorded in the documents:
 
 | command | what it runs |
 |---|---|
 | `make crossings` | each block bench at the crossing corners (slow and cold, fast and hot at 1.08 V, passives against transistors), written to doc/crossings.md |
 | `make mismatch` | ten mismatch samples of the thresholds bench and three of modulator_dc at tt (configuration mismatch/homad.toml) |
-| `make layout` | the first integrator drawn by layout/integrator1.tcl into build/gds/integrator1.gds; `signoff run layout/integrator1.toml` checks it |
 
 ## Layout of the repository
 
@@ -150,7 +149,7 @@ Three longer runs are made by hand and never in CI, and their results are record
 | benches/ | ngspice testbenches, one per bench of the sign-off |
 | homad/ | Python measurements and the command benches |
 | tests/ | tests of the measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| layout/ | the first integrator's Magic script, its check configuration and the script that draws its picture |
+| signoff/ | the sign-off configurations (the modulator, and the drawn first integrator's DRC, LVS and settling), the locked limits and the pending list |
+| layout/ | the first integrator's Magic script (`make layout`, which `make all` runs) and the script that draws its picture |
 | crossings/, mismatch/ | configurations of the runs made by hand |
 | doc/ | design review, design notes, crossing runs and the layout picture |

@@ -357,6 +357,33 @@ than on the schematic, so the extracted b1 is near 0.35: about 17 fF a side coup
 the top plate and the virtual ground. Shielding those wires is the next step, with the two output pins (OTA output
 and the Ci plate) that the loops bench needs to probe between them.
 
+## First integrator's LVS and extraction
+
+LVS of the drawn first integrator failed only on the estimated wire loads (cparasitic) of its netlists. The
+estimates stay in the schematics, because every schematic simulation needs them, and the layout is matched against
+copies without them: `make drawn` writes build/drawn/ota.spice, dac_unit.spice and integrator1.spice with the
+cparasitic lines removed, and signoff/integrator1.toml takes those. LVS then matches, DRC stays clean, and the
+planted array-map slip (tests/faults/array_map_unit.patch) is caught by LVS.
+
+The extraction cannot yet replace the schematic in the whole-circuit runs. Magic writes every finger and every dummy
+as its own transistor, so the integrator's 76 instances become 299, and each PSP instance is evaluated at every Newton
+iteration. A 30-clock modulator_dc run at tt fast (ngspice counters, about eight runs sharing the machine) took 37,669
+iterations with the extracted first integrator and second integrator's OTA, and 38,249 on schematics, but 377 s of
+device load time against 198 s and 46.7 s of matrix factoring against 14.4 s, so a clock cost 15.2 CPU-s against 7.4.
+signoff/homad.toml therefore keeps every block on its schematic, and the extracted rows are held in
+signoff/integrator1.toml.
+
+With the OTA cell's extraction in the loops bench (a diagnostic run), the bench printed phase margins 360 deg too
+high: the continuous phase gains a whole turn where the loop gain passes close to the origin at low frequency. Each
+phase is now taken into (-360, 0] deg before the margin is read. The schematic figures do not change.
+
+The extracted integrator settled far slower than the schematic: 41.8 ns against 24.8 ns at tt fast (int1_step, first
+booster). Its step left a tail of about 0.3 % at 30 ns that decayed with a time constant of about 15 ns. Runs of the
+same deck with groups of the extracted wiring capacitances taken out (a diagnostic on copies of the netlist) showed
+that no single coupling causes it. With every wiring capacitance removed the extraction settles like the schematic,
+and removing only the OTA's internal wiring, only the wiring on X1P and X1N, or only that on the summing nodes and top
+plates each took away part of the tail. BOOSTER_NOTE
+
 ## Solver stops at the comparators' reset
 
 With the revised comparator the whole-circuit runs at reltol 3e-4 and xmu 0.45 stopped at a new place: when LATCH
