@@ -39,14 +39,14 @@ C {sg13g2_pr/rppd.sym} 350 -200 0 0 {name=RN w=0.5u l=58u model=rppd body=VSS sp
 C {lab_pin.sym} 350 -230 0 0 {name=l19 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 350 -170 0 0 {name=l20 sig_type=std_logic lab=VBN}
 T {10 uA sets VBNC 0.3 V above VBN for the cascode clamps} 290 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MNB1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 1 {name=l21 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MNB1 l=2u w=6.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=l21 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 580 -100 0 0 {name=l22 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 sig_type=std_logic lab=SN1}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {one sink unit, 10 uA fast} 540 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MNB2 l=2u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 1 {name=l25 sig_type=std_logic lab=VBN}
+T {one sink unit, 10 uA fast, 3 % wide} 540 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MNB2 l=2u w=18.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l25 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 880 -100 0 0 {name=l26 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 -70 0 1 {name=l27 sig_type=std_logic lab=SN2}
 C {lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=VSS}
@@ -89,14 +89,14 @@ C {sg13g2_pr/rppd.sym} 1270 -380 0 0 {name=RP w=0.5u l=46u model=rppd body=VSS s
 C {lab_pin.sym} 1270 -410 0 0 {name=l53 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1270 -350 0 0 {name=l54 sig_type=std_logic lab=VBPC}
 T {10 uA sets VBPC below VBP by the top-source headroom} 1210 -335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -230 0 0 {name=MNM1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 -260 0 1 {name=l55 sig_type=std_logic lab=VBPC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -230 0 0 {name=MNM1 l=2u w=6.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 -260 0 1 {name=l55 sig_type=std_logic lab=FM}
 C {lab_pin.sym} 1230 -230 0 0 {name=l56 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1270 -200 0 1 {name=l57 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 1270 -230 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {mirror legs switch with the diode, so this branch stays at 10 uA} 1190 -185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -230 0 0 {name=MNM2 l=2u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 -260 0 1 {name=l59 sig_type=std_logic lab=VBPC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -230 0 0 {name=MNM2 l=2u w=18.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 -260 0 1 {name=l59 sig_type=std_logic lab=FM}
 C {lab_pin.sym} 1530 -230 0 0 {name=l60 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1570 -200 0 1 {name=l61 sig_type=std_logic lab=SN4}
 C {lab_pin.sym} 1570 -230 0 1 {name=l62 sig_type=std_logic lab=VSS}
@@ -138,3 +138,38 @@ C {lab_pin.sym} 2190 -420 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2270 -450 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2270 -480 0 0 {name=l87 sig_type=std_logic lab=SPEEDB}
 C {lab_pin.sym} 2270 -420 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {Folding-node replica} 300 220 0 0 0.3 0.3 {}
+T {The diode and mirror legs have their drains at a copy of the OTA folding node, so VBN is the gate voltage that the} 240 245 0 0 0.2 0.2 {}
+T {OTA sinks need. The CMFB refresh and the reset preset of CMC take VBN. A plain diode (VDS = VGS) left VBN up to} 240 265 0 0 0.2 0.2 {}
+T {13 mV (fast) below that voltage at ff, 85 C, and OTA1's output common mode then came out of reset 0.15 V high.} 240 285 0 0 0.2 0.2 {}
+T {MNB1, MNB2, MNM1 and MNM2 are 3 % wider than a sink unit (6.2u a finger), so VBN sits about 3 mV under the sinks'} 240 470 0 0 0.2 0.2 {}
+T {need and OTA1 leaves reset with its common mode a little high. The NMOS cascodes at ss_cold with best-case passives} 240 490 0 0 0.2 0.2 {}
+T {need that: with 6.1u the 0.4 V step there took 78 ns.} 240 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=MCR l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 350 0 1 {name=l89 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 580 380 0 0 {name=l90 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 620 410 0 1 {name=l91 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 620 380 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {MCR, MCM: one finger of the OTA cascode MC1} 540 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 0 {name=MCM l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 350 0 1 {name=l93 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 880 380 0 0 {name=l94 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 920 410 0 1 {name=l95 sig_type=std_logic lab=FM}
+C {lab_pin.sym} 920 380 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 380 0 0 {name=MBR l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 350 0 1 {name=l97 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1230 380 0 0 {name=l98 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1270 410 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1270 380 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {MBR, MBLR: half the OTA booster MB1 and its load MBL1, so FB sits at the folding node's voltage} 1190 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 250 0 0 {name=MBLR l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 280 0 1 {name=l101 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1230 250 0 0 {name=l102 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1270 220 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1270 250 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 380 0 0 {name=MKR l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 350 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1530 380 0 0 {name=l106 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1570 410 0 1 {name=l107 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1570 380 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {MKR: clamp as in the OTA; it lifts GB at power-up, while VBP is still at VDD and the cascodes are off} 1490 425 0 0 0.2 0.2 {}

@@ -80,14 +80,14 @@ C {lab_pin.sym} 880 -250 0 0 {name=l50 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 920 -220 0 1 {name=l51 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 920 -250 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {Cascode boosters} 260 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=MB1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=MB1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -110 0 1 {name=l53 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 280 -80 0 0 {name=l54 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 320 -50 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -80 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {MB1, MB2: booster, L 1u for gain at 5 uA;} 240 -35 0 0 0.2 0.2 {}
-T {sets the folding node near one Vgs} 240 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -80 0 0 {name=MB2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MB1, MB2: booster, L 1u for gain at 10 uA; sets the folding node near one Vgs.} 240 -35 0 0 0.2 0.2 {}
+T {Twice as wide as at 5 uA, so the folding node stays put: 27 mV higher left MC2 in triode at ss_cold.} 240 -15 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -80 0 0 {name=MB2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -110 0 1 {name=l57 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 400 -80 0 0 {name=l58 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 440 -50 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -104,14 +104,14 @@ C {lab_pin.sym} 440 50 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 80 0 0 {name=l66 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 440 110 0 1 {name=l67 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 440 80 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MBL1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MBL1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -220 0 1 {name=l69 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 280 -250 0 0 {name=l70 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 -280 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -250 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {MBL1, MBL2: half a bias unit (5 uA fast), the booster load;} 240 -205 0 0 0.2 0.2 {}
-T {it slews the larger cascode gates back after a large step} 240 -185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -250 0 0 {name=MBL2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MBL1, MBL2: one bias unit (10 uA fast), the booster load; it slews the cascode gates back after a large step.} 240 -205 0 0 0.2 0.2 {}
+T {Half a unit left the booster too slow at ff, 85 C and 1.08 V, where OTA1's margin fell to 58.6 deg.} 240 -185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -250 0 0 {name=MBL2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -220 0 1 {name=l73 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 400 -250 0 0 {name=l74 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 440 -280 0 1 {name=l75 sig_type=std_logic lab=VDD}

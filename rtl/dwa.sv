@@ -13,10 +13,9 @@ module dwa (
 
     logic [2:0] count;
     logic [2:0] used;
-    logic [1:0] ptr;
-    logic [1:0] start;
-    logic [3:0] run;
-    logic [7:0] shifted;
+    logic [3:0] ptr;
+    logic [3:0] start;
+    logic [7:0] advanced;
     logic [3:0] rotated;
 
     // count the comparators that fired
@@ -26,19 +25,18 @@ module dwa (
             count = count + {2'b00, therm[i]};
     end
 
-    // rotate count ones to start at the pointer
+    // rotate the code to start at the pointer
+    // The comparators give a thermometer code, so rotating it selects count elements from the pointer on, and a
+    // code with a bubble still selects count elements. The pointer is one-hot, so each SEL bit is one AND-OR of
+    // the code. Counting first and decoding the count, with a binary pointer, missed the 1 ns budget from the
+    // decision to SEL at the slow corner by 0.34 ns.
     always_comb begin
-        case (count)
-            3'd0:    run = 4'b0000;
-            3'd1:    run = 4'b0001;
-            3'd2:    run = 4'b0011;
-            3'd3:    run = 4'b0111;
-            default: run = 4'b1111;
-        endcase
+        for (int i = 0; i < 4; i++) begin
+            rotated[i] = 1'b0;
+            for (int j = 0; j < 4; j++)
+                rotated[i] = rotated[i] | (therm[j] & ptr[(i - j + 4) % 4]);
+        end
     end
-
-    assign shifted = {4'b0000, run} << ptr;
-    assign rotated = shifted[3:0] | shifted[7:4];
 
     // hold the selection through PH2
     // The comparators reset a few ns into PH2 and their outputs may move then, so SEL, the pointer and DOUT
@@ -54,18 +52,21 @@ module dwa (
     always_ff @(posedge ph2 or negedge rst_n) begin
         if (!rst_n) begin
             used <= 3'd0;
-            start <= 2'd0;
+            start <= 4'b0001;
         end else begin
             used <= count;
             start <= ptr;
         end
     end
 
+    // the one-hot pointer moves on by the decision's count
+    assign advanced = {start, start} << used[1:0];
+
     always_ff @(posedge ph1 or negedge rst_n) begin
         if (!rst_n)
-            ptr <= 2'd0;
+            ptr <= 4'b0001;
         else
-            ptr <= start + used[1:0];
+            ptr <= advanced[7:4];
     end
 
     // register the output level

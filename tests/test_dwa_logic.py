@@ -39,7 +39,7 @@ def test_logic_as_built_passes(tmp_path):
 
 
 def test_pointer_from_live_code_is_caught(tmp_path):
-    rtl = mutant(tmp_path, "ptr <= start + used[1:0];", "ptr <= ptr + count[1:0];")
+    rtl = mutant(tmp_path, "{start, start} << used[1:0];", "{ptr, ptr} << count[1:0];")
     name, value = dwa_logic.run("dwa_tb", rtl, tmp_path)
     assert value > 0
 

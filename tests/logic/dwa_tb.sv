@@ -30,9 +30,15 @@ module dwa_tb;
         return result;
     endfunction
 
-    task automatic check(input string what, input logic [3:0] got_sel, input logic [3:0] want_sel);
+    function automatic bit is_thermometer(input logic [3:0] code);
+        return code == rotate(ones(code), 0);
+    endfunction
+
+    // a thermometer code selects its count of elements from the pointer on; a code with a bubble only its count
+    task automatic check(input string what, input logic [3:0] got_sel, input logic [3:0] want_sel, input bit exact);
+        bit good = exact ? got_sel === want_sel : !$isunknown(got_sel) && ones(got_sel) == ones(want_sel);
         checks++;
-        if (got_sel !== want_sel) begin
+        if (!good) begin
             failures++;
             if (failures <= 10) $display("dwa_tb: %s: sel %b, expected %b at %0t", what, got_sel, want_sel, $time);
         end
@@ -43,21 +49,22 @@ module dwa_tb;
     task automatic clock(input logic [3:0] decision, input bit disturb);
         int count = ones(decision);
         logic [3:0] want = rotate(count, ptr_model);
+        bit exact = is_thermometer(decision);
 
         clk = 1'b0;
         #2 ph1 = 1'b0;
         #3 therm = decision;
         #4 ph2 = 1'b1;
-        #1 check("PH2 rise", sel, want);
+        #1 check("PH2 rise", sel, want, exact);
         if (disturb) begin
             #3 therm = 4'($urandom(seed));
             seed = seed + 1;
-            #2 check("code moved in PH2", sel, want);
+            #2 check("code moved in PH2", sel, want, exact);
             #3 therm = 4'b1111 ^ decision;
         end else begin
             #8;
         end
-        #20 check("PH2 end", sel, want);
+        #20 check("PH2 end", sel, want, exact);
         #5 clk = 1'b1;
         #1 begin
             checks++;
@@ -80,7 +87,8 @@ module dwa_tb;
         #10 rst_n = 1'b1;
         #10;
 
-        // every code from every pointer state, each reached by a one-unit step
+        // every code from every pointer state, each reached by a one-unit step; the five thermometer codes are
+        // checked element by element, the others by their count
         $display("dwa_tb: every code from every pointer state");
         for (int state = 0; state < 4; state++) begin
             for (int value = 0; value < 16; value++) begin
@@ -89,10 +97,10 @@ module dwa_tb;
             end
         end
 
-        // long seeded random run, the code moving inside PH2 every other clock
+        // long seeded random run of thermometer codes, the code moving inside PH2 every other clock
         $display("dwa_tb: %0d random clocks, seed %0d", RANDOM_CLOCKS, SEED);
         for (int n = 0; n < RANDOM_CLOCKS; n++) begin
-            code = 4'($urandom(seed));
+            code = rotate($urandom(seed) % 5, 0);
             seed = seed + 1;
             clock(code, n % 2 == 1);
         end

@@ -382,7 +382,12 @@ booster). Its step left a tail of about 0.3 % at 30 ns that decayed with a time 
 same deck with groups of the extracted wiring capacitances taken out (a diagnostic on copies of the netlist) showed
 that no single coupling causes it. With every wiring capacitance removed the extraction settles like the schematic,
 and removing only the OTA's internal wiring, only the wiring on X1P and X1N, or only that on the summing nodes and top
-plates each took away part of the tail. BOOSTER_NOTE
+plates each took away part of the tail, which points at the cascode boosters: every load on the folding
+and output nodes slows their local loops. With the faster booster of the crossing fix (below: twice the load current
+and width) the extracted integrator settles in 32.1 ns at tt, 30.3 ns at ss_hot, 34.5 ns at ss_cold and 23.9 ns at
+ff_cold at fast speed, and in 77.2 ns to 90.7 ns at slow speed (`signoff run signoff/integrator1.toml`, bench
+int1_step, every other block on its schematic). Those rows still fail there only because the bias, the second
+integrator and the quantizer in the same bench are not drawn.
 
 ## Solver stops at the comparators' reset
 
@@ -422,17 +427,37 @@ comparator, trapezoidal integration at reltol 3e-4, eight runs sharing the 8 cor
 The four comparators now hold 148 transistors (116 before), and the cost of a clock is the same as the first
 comparator's at the same settings. The budget of 2.5 s a clock is not met, so sndr_tt still cannot run inside CI.
 
-## Crossing corners (open)
+## Crossing corners
 
-`make crossings` ran every block bench of the revised circuit at the crossings that the supply and temperature
-ranges allow (doc/crossings.md holds every figure). The first integrator misses three rows there. At fast and hot
-on the low supply (ff_hot_low) its 0.4 V step reads 185.7 ns against 45 ns, although the output is inside 0.1 % at the
-normal end of PH2 (settle_error_pct -0.0056 %) and drifts out again later in the stretched phase, from whose end the
-bench takes the settled value. OTA1's common-mode loop is slow at that corner (1.4 MHz), but the cause of the drift is
-not yet confirmed. The phase margins at ff_hot_low fast read 58.6 deg in PH2 and 57.5 deg in PH1 against 60. With the
-best-case passives at ss_hot (ss_hot_bcs) the step settles in 46.4 ns, just over 45. The comparator, the clock
-generator and the pointer logic meet their rows at every crossing. These cases stay on the pending list until the
-OTA is mended for them.
+At ff, 85 C and 1.08 V (ff_hot_low) the first integrator's 0.4 V step read 185.7 ns. Its output settled inside
+0.1 % and then drifted out. OTA1's output common mode came out of reset about 0.15 V above VCM, so the high output
+left the PMOS cascode in triode. The in-circuit gain then fell to about 130, and the differential error followed the
+slow common-mode drift through the stretched phase. The switched-capacitor CMFB keeps charge on CMC, whose sink
+gates are about 28 times the sense capacitors. Any gap between the gate voltage that the sinks need and the preset
+VBN therefore reaches the output common mode about 29-fold, and each refresh only halves it. With the bias diode at
+VDS = VGS the gap was 13 mV, because the sinks sit at the folding node, one booster VGS above ground. Leakage was ruled
+out: 0.18 nA of input-pair gate current a side and 0.86 nA on CMC move the outputs by well under 2 mV over the phase.
+
+The bias diode and the VBP mirror leg now have their drains at a replica of the folding node (cascodes MCR and MCM,
+booster replica MBR with load MBLR, start-up clamp MKR). They are 3 % wider than a sink unit, which leaves OTA1's
+common mode slightly high after reset, as the cascodes at ss_cold with best-case passives need. The phase margin at
+ff_hot_low fast (58.6 deg) came from the booster in weak inversion. Its load is now one bias unit, and MB1 and MB2 are
+twice as wide, so the folding node stays where it was.
+
+Runs of ota, loops and int1_step through `signoff sim` at every sign-off corner and at the crossings, both speeds, on
+schematics with the OTA's estimated wire loads left out (they were back in the OTA before the CI run below):
+
+| row | corner | before | after |
+|---|---|---|---|
+| int1_settle_fast | ff_hot_low | 185.4 ns | 32.8 ns |
+| int1_settle_fast | ss_hot_bcs | 46.4 ns | 38.6 ns |
+| int1_pm | ff_hot_low, fast | 58.6 deg | 65.6 deg |
+| int1_pm_hold | ff_hot_low, fast | 57.5 deg | 64.5 deg |
+
+Every other row of those benches stayed met at every corner and speed (ota_gain at least 60.99 dB, at ff_hot_low
+fast). The width trim has a window of about 6.15u to 6.3u (ss_cold_bcs 78 ns at 6.1u, ss_hot_bcs 44.4 ns at 6.3u,
+diagnostic decks), which is a few mV of the gate-voltage gap, so a mismatch run of int1_step must confirm those
+corners. doc/crossings.md was not generated again after the change and still holds the figures before it.
 
 ## CI run of commit ffb8f3d
 
