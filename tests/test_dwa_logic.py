@@ -38,21 +38,13 @@ def test_logic_as_built_passes(tmp_path):
     assert dwa_logic.run("dwa_reset_tb", dwa_logic.RTL, tmp_path) == ("unknown_outputs", 0)
 
 
-def test_pointer_from_live_code_is_caught(tmp_path):
-    rtl = mutant(tmp_path, "{start, start} << used[1:0];", "{ptr, ptr} << count[1:0];")
-    name, value = dwa_logic.run("dwa_tb", rtl, tmp_path)
-    assert value > 0
-
-
-def test_sel_open_in_ph2_is_caught(tmp_path):
-    rtl = mutant(tmp_path, "if (!ph2)", "if (ph2)")
-    name, value = dwa_logic.run("dwa_tb", rtl, tmp_path)
-    assert value > 0
-
-
-def test_missing_output_reset_is_caught(tmp_path):
-    rtl = mutant(tmp_path, "dout <= 3'd0;", "dout <= dout;")
-    name, value = dwa_logic.run("dwa_reset_tb", rtl, tmp_path)
+@pytest.mark.parametrize("bench, old, new", [
+    ("dwa_tb", "{start, start} << used[1:0];", "{ptr, ptr} << count[1:0];"),  # pointer from the live code
+    ("dwa_tb", "if (!ph2)", "if (ph2)"),                                     # SEL open in PH2
+    ("dwa_reset_tb", "dout <= 3'd0;", "dout <= dout;"),                       # output left out of reset
+])
+def test_slip_is_caught(tmp_path, bench, old, new):
+    name, value = dwa_logic.run(bench, mutant(tmp_path, old, new), tmp_path)
     assert value > 0
 
 
