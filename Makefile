@@ -61,14 +61,20 @@ demo: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every bench at every corner
+# every bench at every corner, and the drawn first integrator's checks beside them, which fill the cores that
+# the long whole-circuit runs leave free
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/integrator1.toml; \
-	integrator1=$$?; \
+	@mkdir -p build
+	signoff run signoff/integrator1.toml > build/integrator1.signoff.log 2>&1 & \
+	drawn=$$!; \
 	signoff run signoff/homad.toml; \
-	exit $$((integrator1 | $$?))
+	homad=$$?; \
+	wait $$drawn; \
+	integrator1=$$?; \
+	cat build/integrator1.signoff.log; \
+	exit $$((homad | integrator1))
 
 test: unit signoff
 

@@ -38,7 +38,7 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 | integrator1 | netlist/integrator1.spice, layout/integrator1.tcl | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.75 pF, 2 pF output load, reset switches; capacitor values in netlist/integrator_caps.spice, which the benches and the layout read too; drawn, with DRC, LVS and the extracted settling row in signoff/integrator1.toml |
 | integrator2 | netlist/integrator2.spice | OTA, Cs2 0.25 pF, Ci2 0.125 pF, 0.49 pF output load, reset switches |
 | quantizer | netlist/quantizer.spice | ladder and four comparators; the ladder is designed for taps 21.5 mV and 64.5 mV apart at kit nominal (design values, not a sign-off figure), set from the thresholds bench for thresholds of +-0.2 V and +-0.6 V on the loop scale |
-| dwa | rtl/dwa.sv, netlist/dwa.spice | pointer logic in Icarus through d_cosim, with its bridges and output inverters; SEL is held from PH2's rise to the next decision |
+| dwa | rtl/dwa.sv, netlist/dwa.spice | one-hot pointer; SEL is the thermometer code rotated by the pointer, held from PH2's rise to the next decision; in Icarus through d_cosim in the whole-circuit runs, with its bridges and output inverters; tested in Icarus by tests/logic and taken through the stock OpenROAD flow by flow/run.sh |
 | homad | netlist/homad.spice | the modulator |
 
 The bridges of the pointer logic are the only ideal elements: the input bridge switches at 30 % and 70 % of VDD with
@@ -48,7 +48,8 @@ clkgen, schematic).
 
 The pointer logic takes the count of the decision at PH2's rise and holds SEL through PH2, so nothing that the
 comparators do while they reset in PH2 reaches the DAC. The pointer advances at PH1's rise, and DOUT is registered at
-CLK's rise.
+CLK's rise. SEL is one AND-OR of the thermometer code and the one-hot pointer ahead of its latch, so the routed logic
+meets the 1 ns from the decision at the kit's slow corner (bench dwa_flow).
 
 ## Results
 
