@@ -164,28 +164,30 @@ C {lab_pin.sym} 300 -270 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 -240 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {M5 to M8: 2u/0.3u; with LP and LN near VDD the input pair gives little gain before regeneration,} 340 -200 0 0 0.2 0.2 {}
 T {so these pairs set most of the StrongARM's offset, and 2u/0.3u halves it against minimum devices} 340 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -240 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -240 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -210 0 1 {name=l97 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 480 -240 0 0 {name=l98 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 520 -270 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -240 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -210 0 1 {name=l101 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 620 -240 0 0 {name=l102 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 660 -270 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 -240 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -240 0 0 {name=MR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -240 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -210 0 1 {name=l105 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 760 -240 0 0 {name=l106 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 800 -270 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -240 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -240 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -240 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -210 0 1 {name=l109 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 900 -240 0 0 {name=l110 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 940 -270 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 -240 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {MR1 to MR4: reset to VDD while LATCH is low; DA and DB get their own devices, so neither} 480 -320 0 0 0.2 0.2 {}
-T {is charged through M5 or M6 from XA or XB} 480 -300 0 0 0.2 0.2 {}
+T {MR1 to MR4: reset to VDD while LATCH is low; DA and DB get their own devices, so neither} 480 -360 0 0 0.2 0.2 {}
+T {is charged through M5 or M6 from XA or XB} 480 -340 0 0 0.2 0.2 {}
+T {0.3u: DA and DB rise over about 1 ns at ss_hot, against 0.5 ns with 1u, whose abrupt reset of all four} 480 -320 0 0 0.2 0.2 {}
+T {comparators at once stopped the whole-circuit runs there (timestep too small)} 480 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -60 0 0 {name=CDA model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -90 0 0 {name=l113 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 500 -30 0 0 {name=l114 sig_type=std_logic lab=VSS}
