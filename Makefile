@@ -52,10 +52,9 @@ build/gds/integrator1.gds: layout/integrator1.tcl
 	@test -s $@
 
 # run the modulator at typical and plot its spectrum
-# The slow speed is run because the fast run at tt stops at a comparator reset (timestep too small, clock 123).
 demo: all
-	signoff sim signoff/homad.toml modulator_sine --corner tt --at speed=0
-	$(PYTHON) -m homad.spectrum build/signoff/homad.sim.modulator_sine/spec/modulator_sine build/demo/spectrum.png 2.5e6
+	signoff sim signoff/homad.toml modulator_sine --corner tt --at speed=1
+	$(PYTHON) -m homad.spectrum build/signoff/homad.sim.modulator_sine/spec/modulator_sine build/demo/spectrum.png 10e6
 
 # unit tests of the measurements
 unit:

@@ -97,8 +97,11 @@ repository that covers it. Rows marked *later* name a part that is not built yet
    * - Whole-circuit runs stopped at the corners with "timestep too small" and d_cosim time reversals.
      - serious
      - One set of settings in the bench fixture, a 1 ns logic delay, a stepped supply ramp and no rppd in the
-       clock generator. The revised comparator carries 10 fF and 4 fF on its regenerating nodes.
-     - every whole-circuit bench at every corner and speed; doc/design_notes.md
+       clock generator. The revised comparator carries 10 fF and 4 fF on its regenerating nodes, and its reset
+       PMOS are 0.3u, so the four StrongARMs reset over about 1 ns. Stops are rarer but not gone. The routed
+       pointer logic meets the 1 ns from the decision to SEL at the slow corner.
+     - every whole-circuit bench at every corner and speed; dwa_flow (rows dwa_route, dwa_setup, dwa_hold);
+       doc/design_notes.md
    * - Held x1 read 30.8 % FS at tt, because b1 = 0.5 leaves 25 % as the ideal bound.
      - serious
      - Ci1 is 0.75 pF (b1 = 1/3) with 2 pF of OTA1 load and 1.5 times the OTA current, and the summer weights

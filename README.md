@@ -28,11 +28,11 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 
 | block | source | design |
 |---|---|---|
-| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters, switched-capacitor CMFB to VCM; 411 uA at tt, fast (bench ota in the CI run of commit ffb8f3d, schematic) |
-| bias | cells/bias.sch | IBIAS mirror and cascode biases; SPEED switches the mirror legs 4:1 |
+| ota | cells/ota.sch | folded cascode, PMOS input at VCMI = 0.3 V, NMOS cascodes with one-transistor boosters on one bias unit, switched-capacitor CMFB to VCM |
+| bias | cells/bias.sch | IBIAS mirror and cascode biases; SPEED switches the mirror legs 4:1; the NMOS diode and mirror legs sit on a replica of the OTA's folding node, so VBN is the gate voltage that the OTA's sinks need |
 | dac_unit | cells/dac_unit.sch | one DAC element's bottom-plate switches, input transmission gates in PH1, VREFP or VREFN in PH2 |
 | summer | cells/summer.sch | C0, C1, C2 a side (2, 12 and 3 units of 25 fF); bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |
-| comparator | cells/comparator.sch | preamplifier (gain about 5) with signal and reference pairs and output offset storage, auto-zeroed in PH2; StrongARM with 10 fF on its regenerating nodes; output latch written only while LATCH is high |
+| comparator | cells/comparator.sch | preamplifier (gain about 5) with signal and reference pairs and output offset storage, auto-zeroed in PH2; StrongARM with 10 fF on its regenerating nodes and 0.3u reset devices; output latch written only while LATCH is high |
 | ladder | cells/ladder.sch | rppd string from VREFP to VREFN, four threshold taps and VCMI, each decoupled by MIM |
 | clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK; each phase starts from a ramp node on a capacitor, with kit inverters as drivers and no resistor; 43 transistors |
 | integrator1 | netlist/integrator1.spice, layout/integrator1.tcl | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.75 pF, 2 pF output load, reset switches; capacitor values in netlist/integrator_caps.spice, which the benches and the layout read too; drawn, with DRC, LVS and the extracted settling row in signoff/integrator1.toml |
@@ -53,53 +53,63 @@ meets the 1 ns from the decision at the kit's slow corner (bench dwa_flow).
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` on a clean clone of commit ffb8f3d (2026-12-21), at the four
-corners and both speeds, on schematics with estimated wire loads. It ended SIGNOFF OPEN and took 62 minutes. The
-commits after it change only documents, the reasons on the pending list and the demo target. A first run of the same
-design, stopped before its end, gave the same figures wherever both ran. No model figures exist yet, and no row is
-held on the drawn first integrator yet (doc/design_notes.md gives its first extracted settling times).
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 7e82eb3 (2026-12-21; the clone was
+taken at 805f37c, the same tree before its message was reworded), at the four corners and both speeds, with an
+empty home folder beside the locked limits. It took 66 minutes. The modulator's rows are on schematics with
+estimated wire loads. The drawn first integrator's rows are on its extraction, with every other block of their bench
+on its schematic. The modulator's configuration ended SIGNOFF FAIL in that run, only because five rows whose runs
+stopped at one or three points were missing from the pending list. They were added after it with the figures below,
+and nothing else changed, so the run was not repeated. The drawn integrator's configuration ended SIGNOFF OPEN. No
+model figures exist yet.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| OTA DC gain | at least 60 dB | 65.3 dB | ss_hot, fast | met |
-| first integrator settling, fast | at most 45 ns | 39.2 ns | ss_hot | met |
-| first integrator settling, slow | at most 180 ns | 78.1 ns | ss_cold | met |
-| first integrator phase margin, PH2 | at least 60 deg | 70.2 deg | ff_cold, fast | met |
-| second integrator phase margin, PH2 | at least 45 deg | 70.8 deg | ff_cold, slow | met |
-| CMFB phase margin | at least 45 deg | 87.7 deg | ss_hot, slow | met |
-| first integrator phase margin, PH1 | at least 60 deg | 69.3 deg | ff_cold, fast | met |
-| second integrator phase margin, PH1 | at least 45 deg | 64.9 deg | ss_hot, fast | met |
-| start-up | at most 64 clocks | 28 clocks | ss_cold, fast | open: the run stopped at ss_cold, slow |
-| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | ss_cold, ss_hot, ff_cold | open: the run stopped at ss_hot, slow |
-| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 15.7 % FS | tt, slow | open: four runs stopped |
-| SNDR on transistors, 1024 clocks | at least 60 dB | none | tt | open: the run does not finish in CI |
-| comparator offset sigma, 30 samples | at most 12 mV | 1.78 mV | tt | met |
-| comparator decision at 0.1 mV | at most 1.5 ns | 1.35 ns | ss_hot | met |
-| power, fast | at most 1.7 mW | 1.14 mW | tt | met |
-| power, slow | at most 0.5 mW | 0.332 mW | tt | met |
-| SEL steady through PH2, quarter scale | 0 clocks | 0 clocks | seven points | open: the run stopped at ss_hot, slow |
-| SEL steady through PH2, band-edge sine | 0 clocks | 0 clocks | four points | open: four runs stopped |
-| pointer logic through its bridges | 0 errors | 0 errors | every corner | met |
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| OTA DC gain | at least 60 dB | 65.3 dB | ss_hot, fast | schematic | met |
+| first integrator settling, fast | at most 45 ns | 24.5 ns | ss_hot | schematic | met |
+| first integrator settling, fast | at most 45 ns | 34.5 ns | ss_cold | extracted | open: the bench's other blocks are not drawn |
+| first integrator settling, slow | at most 180 ns | 68.1 ns | ss_cold | schematic | met |
+| first integrator settling, slow | at most 180 ns | 90.9 ns | ff_cold | extracted | open: the bench's other blocks are not drawn |
+| first integrator phase margin, PH2 | at least 60 deg | 74.6 deg | ff_cold, fast | schematic | met |
+| second integrator phase margin, PH2 | at least 45 deg | 74.5 deg | ff_cold, slow | schematic | met |
+| CMFB phase margin | at least 45 deg | 89.1 deg | ss_hot, slow | schematic | met |
+| first integrator phase margin, PH1 | at least 60 deg | 73.9 deg | ff_cold, fast | schematic | met |
+| second integrator phase margin, PH1 | at least 45 deg | 69.5 deg | ss_hot, fast | schematic | met |
+| start-up | at most 64 clocks | 20 clocks | ss_hot, fast | schematic | open: the run stopped at ss_cold, fast |
+| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | three points | schematic | open: the run stopped at ss_cold, fast |
+| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 16.5 % FS | tt, slow | schematic | open: three runs stopped |
+| SNDR on transistors, 1024 clocks | at least 60 dB | none | tt | schematic | open: the run does not finish in CI |
+| comparator offset sigma, 30 samples | at most 12 mV | 2.14 mV | tt | schematic | met |
+| comparator decision at 0.1 mV | at most 1.5 ns | 1.36 ns | ss_hot | schematic | met |
+| power, fast | at most 1.7 mW | 1.13 mW | tt | schematic | met |
+| power, slow | at most 0.5 mW | 0.307 mW | tt | schematic | met |
+| SEL steady through PH2, quarter scale | 0 clocks | 0 clocks | seven points | schematic | open: the run stopped at ss_cold, fast |
+| SEL steady through PH2, band-edge sine | 0 clocks | 0 clocks | five points | schematic | open: three runs stopped |
+| pointer logic through its bridges | 0 errors | 0 errors | every corner | schematic | met |
+| pointer logic testbench | 0 failures | 0 failures | Icarus | RTL | met |
+| pointer logic, unknown outputs after reset | 0 bits | 0 bits | Icarus | RTL | met |
+| pointer logic, route violations | 0 | 0 | stock flow | routed | met |
+| pointer logic, setup slack, slow and fast, 5 % derate | at least 0 ns | 0.154 ns | slow | routed | met |
+| pointer logic, hold slack, slow and fast, 5 % derate | at least 0 ns | 47.2 ns | fast | routed | met |
 
-The held x1 peak reads 14.6 % to 15.7 % FS at the four points whose band-edge sine ran to its end (ff_cold at both
-speeds, ss_hot fast, tt slow), against 29.3 % to 39.1 % for the first cut with b1 = 0.5. Outside CI, ten mismatch
-samples of the thresholds bench (`make mismatch`, tt, schematic) read a loop-scale sigma of 13.2 mV to 19.8 mV for the
-four thresholds, inside the 20 mV of their rows. The planted slip in the OTA (both PMOS cascode gates on the top
-sources' bias) is caught by the ota_gain row in the same run. Where a whole-circuit run stopped, ngspice reported
-"timestep too small" during a comparator decision or when LATCH fell and the comparators reset. The open rows and
-their reasons are in `signoff/pending`, and the stops and the CPU cost of a clock are in doc/design_notes.md.
+The drawn first integrator has no DRC error and matches its netlists in LVS. The planted slips are caught in the
+same run: both PMOS cascode gates of the OTA on the top sources' bias (ota_gain, 56.5 dB), the pointer advanced by
+the live comparator code (dwa_bench, 15,195 failures) and a Ci unit of the capacitor array typed as the other side's
+net (LVS). Where a whole-circuit run stopped, ngspice reported "timestep too small" during a comparator decision, at
+a comparator reset or at CLK's rise, at ss_cold (both speeds) and ss_hot (slow). The open rows and their reasons are
+in `signoff/pending`, and the stops and the CPU cost of a clock are in doc/design_notes.md.
 
-![Output spectrum at tt, slow](doc/spectrum_tt_slow.png)
+![Output spectrum at tt, fast](doc/spectrum_tt_fast.png)
 
-The plot is the output of the same CI run's modulator_sine bench at tt, slow (schematic, clocks 17 to 256), drawn by
+The plot is the output of the same CI run's modulator_sine bench at tt, fast (schematic, clocks 17 to 256), drawn by
 `python3 -m homad.spectrum`. The shaped quantization noise rises from the band edge (dashed) toward half the clock
-frequency. The run at tt, fast stopped at clock 123.
+frequency.
 
 ![First integrator, drawn](doc/integrator1_layout.png)
 
-The first integrator as drawn by layout/integrator1.tcl (105 um by 207 um): the Cs1 and Ci1 array with its dummy ring
-at the top, the OTA rows below it and the two 2 pF load capacitors on the right. It has no DRC error, and LVS still
-fails on the estimated wire loads that its netlists carry.
+The first integrator as drawn by layout/integrator1.tcl (105.5 um by 207.9 um, 0.0219 mm^2): the Cs1 and Ci1 array
+with its dummy ring at the top, the OTA rows below it and the two 2 pF load capacitors on the right. It has no DRC
+error, and LVS matches it against its netlists without their estimated wire loads. The picture is drawn by
+`$PYTHON_EXE layout/plot_layout.py build/gds/integrator1.gds doc/integrator1_layout.png`.
 
 ## Pins
 
@@ -117,13 +127,12 @@ fails on the estimated wire loads that its netlists carry.
 ## Getting started
 
 HOMAD needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus Verilog bridge (d_cosim with
-`ivlng`), Icarus Verilog 13, xschem, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's
-sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+`ivlng`), Icarus Verilog 13, xschem, Magic, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python
+3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`).
 
-Run the modulator at typical, slow speed, with a -6 dBFS sine at the band edge for 257 clocks (2,244 CPU-s with
-the machine loaded as in CI), and plot its output spectrum to `build/demo/spectrum.png`. The slow speed is used because the run at fast speed
-stops at a comparator reset (see the results above):
+Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (1,545 CPU-s with the
+machine loaded as in CI), and plot its output spectrum to `build/demo/spectrum.png`:
 
     make demo
 

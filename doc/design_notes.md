@@ -385,8 +385,8 @@ and removing only the OTA's internal wiring, only the wiring on X1P and X1N, or 
 plates each took away part of the tail, which points at the cascode boosters: every load on the folding
 and output nodes slows their local loops. With the faster booster of the crossing fix (below: twice the load current
 and width) the extracted integrator settles in 32.1 ns at tt, 30.3 ns at ss_hot, 34.5 ns at ss_cold and 23.9 ns at
-ff_cold at fast speed, and in 77.2 ns to 90.7 ns at slow speed (`signoff run signoff/integrator1.toml`, bench
-int1_step, every other block on its schematic). Those rows still fail there only because the bias, the second
+ff_cold at fast speed, and in 73.9 ns to 90.9 ns at slow speed (`signoff run signoff/integrator1.toml` in the
+`bash .ci/run` of commit 7e82eb3, bench int1_step, every other block on its schematic). Those rows still fail there only because the bias, the second
 integrator and the quantizer in the same bench are not drawn.
 
 ## Solver stops at the comparators' reset
@@ -411,6 +411,83 @@ after CLK fell (tt fast at clock 123, ss_cold fast at clock 45, ss_cold slow at 
 The first cut had lost two of its 24 runs, both during a decision. The reset itself is the thing to mend: a reset that starts
 before the tail opens, or gentler reset devices on the regenerating nodes, checked on long runs at every corner before
 it is taken.
+
+## Solver stops at the comparators' reset, second round
+
+On the circuit of commit f5126c9 (its OTA and DAC wire loads left out for a while, which moved every stop of the
+CI run) modulator_sine at ss_hot slow stopped at 2.0139 us (clock 5), 13.9 ns after CLK fell. LATCH was at 0.65 V, halfway
+through a fall of more than 1 ns, where the reset PMOS MR1 to MR4 of all four StrongARMs start to conduct while MT
+is still on. The solver had stepped 0.95, 0.71 and 0.47 ns into that edge, then failed at every cut down to
+2.5e-20 s, with 1,266 iterations on the last point. ngspice named no node ("cause unrecorded"), so the failing
+test was a device's, not a node voltage's. startup at ss_cold slow and modulator_dc at ss_hot slow, which had
+stopped at a decision in CI, ran to their end on the same circuit.
+
+A single stop says almost nothing about a fix. This one disappeared with 2 fF more on the DOUT0 load, which has no
+part in the reset, and with two diagnostics on the clock generator's LATCH NAND (its NMOS stack reordered, or 2 fF
+on its stack nodes). Only whole runs to their end count, and a change is judged by how often runs stop.
+
+`itl4` does not help. With `itl4=40` the run stopped at the same point with identical counters. The 1,266
+iterations of the last point are about 100 for each of its 12 or 13 step cuts, because ngspice raises its
+per-point limit to 100 when itl4 is smaller, so the default of 10 never limited Newton here.
+
+A sharper LATCH made the stops more frequent. With LATCH buffered in the quantizer (inv_2 then inv_4, an edge of
+about 0.1 ns at the comparators) three runs of three stopped at a reset, 11 to 13 ns after CLK fell:
+
+| bench | corner | speed | stop |
+|---|---|---|---|
+| modulator_sine | ss_cold | fast | 0.411 us, clock 4 |
+| startup | ss_cold | slow | 7.211 us, clock 18 |
+| modulator_sine | ss_hot | slow | 11.613 us, clock 29 |
+
+The abrupt reset therefore looks like the weak point. With 1u devices the DA, DB, XA and XB nodes of all four comparators charge
+to VDD at once, DA rising 10 % to 90 % in 0.45 to 0.65 ns at ss_hot slow, while the floating tails follow them up,
+LP and LN are kicked above VDD and the output latch's K node below ground. MR1 to MR4 are now 0.3u/0.13u, and DA
+rises in 0.8 to 1.0 ns there, still far inside the 80 ns or more that LATCH stays low. Every
+run of the check completed (schematic, trapezoidal integration, reltol 3e-4, fixture unchanged):
+
+| bench | corner | speed | clocks | result | iterations a clock | CPU-s a clock |
+|---|---|---|---|---|---|---|
+| modulator_sine | ss_hot | slow | 257 | completed, int1_peak 15.6 % FS, sel_mismatch 0 | 1177 | 6.7 |
+| modulator_sine | ss_cold | fast | 257 | completed, int1_peak 16.2 % FS, sel_mismatch 0 | 1139 | 7.0 |
+| modulator_sine | tt | fast | 257 | completed, int1_peak 16.0 % FS, sel_mismatch 0 | 1217 | 7.2 |
+| modulator_sine | ss_cold | slow | 257 | completed, int1_peak 14.1 % FS, sel_mismatch 0 | 1200 | 7.2 |
+| startup | ss_cold | slow | 80 | completed, settles in 15 clocks | 1115 (1137 before) | 6.7 |
+| modulator_dc | ss_hot | slow | 145 | completed, code error 0, sel_mismatch 0 | 1147 (1176 before) | 6.5 |
+| modulator_sine | ff_cold | fast | 257 | completed, int1_peak 15.6 % FS, sel_mismatch 0 | 1242 | 7.3 |
+| modulator_sine | ff_cold | slow | 257 | completed, int1_peak 14.7 % FS, sel_mismatch 0 | 1273 | 7.7 |
+| modulator_sine | tt | slow | 257 | completed, int1_peak 16.5 % FS, sel_mismatch 0 | 1262 | 7.7 |
+
+The comparator keeps its rows: offset sigma 2.46 mV at ss_hot and 1.75 mV at ss_cold over 30 samples, decision
+at 0.1 mV in 1.359 ns at ss_hot and 1.271 ns at ss_cold, the output latch holding through the reset. The
+thresholds bench at tt fast reads -0.606, -0.200, 0.200 and 0.606 V on the loop scale, as before.
+
+These nine runs had the OTA and bias cells of a parallel revision in the working tree. Two control runs on the
+committed OTA and bias with the narrowed reset devices gave one more completion (modulator_sine at ss_hot slow,
+1180 iterations a clock) and one stop: modulator_sine at ss_cold fast stopped at 23.912 us (clock 239), 12.4 ns
+after CLK fell, again at the reset. So the narrower devices lowered the rate of stops (1 in about 2,500 clocks
+against 3 in about 50 with the sharp LATCH and 1 in about 230 with 1u on this circuit), but stops remain, and
+the numbers are too small to say by how much. The two decision stops of the CI run were not seen on the present
+circuit either before or after the change, so nothing is claimed for decisions.
+
+## Pointer logic too slow from the decision to SEL
+
+The whole-circuit runs give the pointer logic 1 ns (the d_cosim delay) from the latest decision to SEL, and the
+stock OpenROAD flow (flow/run.sh, bench dwa_flow) times that path through the SEL latch at the kit's slow and fast
+Liberty corners with a 5 % derate. The first logic counted the comparators that fired, decoded the count into a run
+of ones and shifted it by a binary pointer. After routing, the path from THERM through the count, the decode, two
+levels of shift and the latch took about 1.3 ns at the slow corner (setup slack -0.34 ns), and the resizer could not
+repair it.
+
+Rotating the thermometer code itself by the pointer removed the count and the decode from the path (-0.035 ns, two
+mux2 cells ahead of the latch). The pointer is now one-hot, so each SEL bit is one AND-OR of the code and the
+pointer, and the count only feeds the registers loaded at PH2's rise. The routed logic then meets the budget with
+0.154 ns to spare at the slow corner, with no route violation and 47.2 ns of hold slack (bench dwa_flow, run from the
+project root). A code with a bubble still selects as many elements as it has ones, which the testbench checks by
+count; the five thermometer codes are checked element by element from every pointer state.
+
+The reset testbench first read every output as unknown while reset was held: with RST_N low from time zero and no
+edge, Icarus never ran the asynchronous reset. Both testbenches now assert reset from an unknown level, as the
+supply ramp does in the whole-circuit runs, and no output is unknown in reset, through held clocks or after release.
 
 ## CPU per clock, third round
 
@@ -468,6 +545,31 @@ An earlier run of the same design, stopped once its figures were known, gave the
 wherever both ran. The held x1 peak reads 14.6 % to 15.7 % FS at the four sine points that ran to their end, the
 power at tt is 1.14 mW fast and 0.332 mW slow, and decision_error_v stays under 0.17 V on the loop scale (ff_cold),
 against 0.2 to 0.38 V for the first cut.
+
+## CI run of commit 7e82eb3
+
+`bash .ci/run` on a clean clone (taken at 805f37c, the same tree as 7e82eb3 before its message was reworded), with an
+empty home folder beside the locked limits, took 3985 s (66 minutes) on 8 cores. The drawn integrator's
+configuration, run beside the modulator's, ended SIGNOFF OPEN. The modulator's ended SIGNOFF FAIL only because the
+pending list, written before the run in the hope that the narrower reset devices had removed the stops, no longer
+held startup, mean_code_error, sel_hold_dc, int1_peak and sel_hold_sine, whose runs stopped at five points. Those
+rows went back on the list with the run's figures. Every other row and both planted circuit and logic slips gave
+what the list expects.
+
+Five of the 24 whole-circuit runs stopped with "timestep too small", all at the slow corners:
+
+| bench | corner | speed | stop |
+|---|---|---|---|
+| startup | ss_cold | fast | clock 78, 2.5 ns after CLK fell (a decision) |
+| modulator_dc | ss_cold | fast | clock 40, 12.4 ns after CLK fell (the reset) |
+| modulator_sine | ss_cold | fast | clock 170, 1.2 ns after CLK fell (a decision) |
+| modulator_sine | ss_hot | slow | clock 99, 0.4 ns after CLK fell |
+| modulator_sine | ss_cold | slow | clock 244, at CLK's rise |
+
+The run of commit ffb8f3d had lost six of its 24, four of them at the reset. The band-edge sine at tt fast now runs
+to its end (16.0 % FS held x1 peak), so `make demo` is back at fast speed. A clock of modulator_dc cost 1,158 to
+1,254 Newton iterations and 7.9 to 8.3 CPU-s, and a clock of modulator_sine 6.0 to 6.6 CPU-s, with the machine
+loaded as in CI (ngspice counters), so the 2.5 s budget is still missed by a factor of about three.
 
 ## Mismatch runs (incomplete)
 
