@@ -58,8 +58,10 @@ taken at 805f37c, the same tree before its message was reworded), at the four co
 empty home folder beside the locked limits. It took 66 minutes. The modulator's rows are on schematics with
 estimated wire loads. The drawn first integrator's rows are on its extraction, with every other block of their bench
 on its schematic. The modulator's configuration ended SIGNOFF FAIL in that run, only because five rows whose runs
-stopped at one or three points were missing from the pending list. They were added after it with the figures below,
-and nothing else changed, so the run was not repeated. The drawn integrator's configuration ended SIGNOFF OPEN. No
+stopped at one or three points were missing from the pending list. They were added after it with the figures below.
+A second `bash .ci/run` on a clean clone of commit c99a1c2, which holds that list, ended SIGNOFF OPEN for both
+configurations with exit 0 in 58 minutes (3491 s), with the same figures and the same stops. The drawn integrator's
+configuration ended SIGNOFF OPEN in both runs. No
 model figures exist yet.
 
 | row | limit | worst | where | netlist | status |

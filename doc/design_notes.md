@@ -554,7 +554,8 @@ configuration, run beside the modulator's, ended SIGNOFF OPEN. The modulator's e
 pending list, written before the run in the hope that the narrower reset devices had removed the stops, no longer
 held startup, mean_code_error, sel_hold_dc, int1_peak and sel_hold_sine, whose runs stopped at five points. Those
 rows went back on the list with the run's figures. Every other row and both planted circuit and logic slips gave
-what the list expects.
+what the list expects. A second `bash .ci/run` on a clean clone of commit c99a1c2, with that list, ended SIGNOFF OPEN
+for both configurations in 3491 s (58 minutes, the machine otherwise idle), with the same figures and stops.
 
 Five of the 24 whole-circuit runs stopped with "timestep too small", all at the slow corners:
 
