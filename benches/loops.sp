@@ -202,8 +202,8 @@ let m3 = abs(t3)
 let m4 = abs(t4)
 let mc1 = abs(tc1)
 let mc2 = abs(tc2)
-* The continuous phase can gain a whole turn where the loop gain passes close to the origin at low frequency (the
-* extracted OTA does so), so each phase is taken into (-360, 0] deg before the margin is read.
+* The continuous phase can gain a whole turn where the loop gain passes close to the origin at low frequency (it did
+* with an extracted OTA), so each phase is taken into (-360, 0] deg before the margin is read.
 let a1 = cph(t1) * 180 / pi
 let a2 = cph(t2) * 180 / pi
 let a3 = cph(t3) * 180 / pi

@@ -43,8 +43,8 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 
 The bridges of the pointer logic are the only ideal elements: the input bridge switches at 30 % and 70 % of VDD with
 20 ps of delay, the logic adds 1 ns, and the output bridges ramp in 100 ps into kit inverters. The therm-to-sel path of
-the synthesised logic must meet that 1 ns, and SEL must settle inside the decision gap (3.24 ns at ff_cold, bench
-clkgen, schematic).
+the synthesised logic must meet that 1 ns, and SEL must settle inside the decision gap (3.24 ns at ff_cold, `signoff sim` of bench
+clkgen at commit 4f7bf84, fast speed, schematic).
 
 The pointer logic takes the count of the decision at PH2's rise and holds SEL through PH2, so nothing that the
 comparators do while they reset in PH2 reaches the DAC. The pointer advances at PH1's rise, and DOUT is registered at

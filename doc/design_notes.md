@@ -377,8 +377,8 @@ With the OTA cell's extraction in the loops bench (a diagnostic run), the bench 
 high: the continuous phase gains a whole turn where the loop gain passes close to the origin at low frequency. Each
 phase is now taken into (-360, 0] deg before the margin is read. The schematic figures do not change.
 
-The extracted integrator settled far slower than the schematic: 41.8 ns against 24.8 ns at tt fast (int1_step, first
-booster). Its step left a tail of about 0.3 % at 30 ns that decayed with a time constant of about 15 ns. Runs of the
+The extracted integrator settled far slower than the schematic: 41.8 ns against 24.8 ns at tt fast (`signoff sim` of
+int1_step, first booster). Its step left a tail of about 0.3 % at 30 ns that decayed with a time constant of about 15 ns. Runs of the
 same deck with groups of the extracted wiring capacitances taken out (a diagnostic on copies of the netlist) showed
 that no single coupling causes it. With every wiring capacitance removed the extraction settles like the schematic,
 and removing only the OTA's internal wiring, only the wiring on X1P and X1N, or only that on the summing nodes and top
