@@ -4,11 +4,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
+CORES := $(shell nproc)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist drawn rtl layout demo test unit signoff crossings mismatch clean
+.PHONY: all netlist drawn rtl layout python demo test unit signoff sndr crossings mismatch clean
 
 all: netlist drawn rtl layout
 
@@ -51,24 +52,33 @@ build/gds/integrator1.gds: layout/integrator1.tcl
 		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath $<) > integrator1.log
 	@test -s $@
 
+# install the Python packages that the measurements and plots import
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
 # run the modulator at typical and plot its spectrum
-demo: all
+demo: all python
 	signoff sim signoff/homad.toml modulator_sine --corner tt --at speed=1
 	$(PYTHON) -m homad.spectrum build/signoff/homad.sim.modulator_sine/spec/modulator_sine build/demo/spectrum.png 10e6
 
 # unit tests of the measurements
-unit:
+unit: python
 	$(PYTHON) -m pytest -q tests
 
-# every bench at every corner, and the drawn first integrator's checks beside them, which fill the cores that
-# the long whole-circuit runs leave free
-signoff: all
+# every bench at every corner, and the drawn first integrator's checks beside them
+# The two runs share the cores, one simulation a core: the integrator's checks take one and the modulator's
+# whole-circuit runs the rest.
+signoff: all python
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
-	signoff run signoff/integrator1.toml > build/integrator1.signoff.log 2>&1 & \
+	signoff run signoff/integrator1.toml -j 1 > build/integrator1.signoff.log 2>&1 & \
 	drawn=$$!; \
-	signoff run signoff/homad.toml; \
+	signoff run signoff/homad.toml -j $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )); \
 	homad=$$?; \
 	wait $$drawn; \
 	integrator1=$$?; \
@@ -77,15 +87,19 @@ signoff: all
 
 test: unit signoff
 
+# the transistor SNDR over its full record at typical, both speeds, run by hand and never in CI
+sndr: all python
+	signoff sim sndr/homad.toml sndr_tt --corner tt --at speed=0,1 --out $(or $(SNDR_DIR),build/sndr) -j 2
+
 # mismatch samples at typical, run by hand and never in CI (MISMATCH_DIR holds the runs)
-mismatch: all
+mismatch: all python
 	signoff sim mismatch/homad.toml thresholds --corner tt --out $(or $(MISMATCH_DIR),build/mismatch)/thresholds -j 4; \
 	thresholds=$$?; \
 	signoff sim mismatch/homad.toml modulator_dc --corner tt --out $(or $(MISMATCH_DIR),build/mismatch)/modulator_dc -j 4; \
 	exit $$((thresholds | $$?))
 
 # each block bench at the crossing corners, run by hand and never in CI (CROSSINGS_DIR holds the runs)
-crossings: all
+crossings: all python
 	$(PYTHON) -m homad.crossings run $(or $(CROSSINGS_DIR),build/crossings) -j 2
 	$(PYTHON) -m homad.crossings write $(or $(CROSSINGS_DIR),build/crossings) doc/crossings.md
 

@@ -72,6 +72,16 @@ def sel_mismatch_clocks(counts, codes):
     return int(np.count_nonzero(counts != codes))
 
 
+def longest_run(codes):
+    """Most clocks in a row that gave one and the same code."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise MeasurementError("a record of codes is needed")
+    changes = np.flatnonzero(np.diff(codes) != 0)
+    bounds = np.concatenate(([-1], changes, [codes.size - 1]))
+    return int(np.diff(bounds).max())
+
+
 def window(record, first, last):
     """Clocks first..last of a record whose first entry is clock 1."""
     record = np.asarray(record, dtype=float)

@@ -75,6 +75,16 @@ def loop_checks(table, vdd, clocks, first, settled):
 LOOP_COLUMNS = ["u", "x1", "x2", "ph1", "ph2", "sel0", "sel1", "sel2", "sel3"]
 
 
+def held_x1(table, vdd, period, clocks):
+    """x1 at the end of PH1 of clocks 1..clocks, the value that the summer and the second integrator take."""
+    time = table["time"]
+    ends = crossings(time, table["ph1"], vdd / 2, rising=False)
+    ends = ends[ends > period / 2]
+    if ends.size < clocks:
+        raise MeasurementError(f"{ends.size} PH1 phases in a record that needs {clocks}")
+    return sample(time, table["x1"], ends[:clocks]), ends[:clocks]
+
+
 def modulator_dc(folder, vdd, period):
     table = read_table(Path(folder) / "modulator_dc.txt",
                        ["time", "clk", "dout0", "dout1", "dout2", "vdd", "vrefp", "vrefn", "ivdd", "irefp", "irefn"]
@@ -125,10 +135,17 @@ def startup(folder, vdd, period):
 
 
 def sndr_tt(folder, vdd, period):
-    table = read_table(Path(folder) / "sndr_tt.txt", ["time", "clk", "dout0", "dout1", "dout2"])
+    table = read_table(Path(folder) / "sndr_tt.txt", ["time", "clk", "dout0", "dout1", "dout2"] + LOOP_COLUMNS)
     codes = output_codes(table, vdd, 1040)
     values = metrics.levels(codes)[16:1040]
-    return {"sndr_db": metrics.sndr_db(values, 3, 1024 // 64)}
+    held, _ = held_x1(table, vdd, period, 1040)
+    figures = {
+        "sndr_db": metrics.sndr_db(values, 3, 1024 // 64),
+        "longest_run_clocks": metrics.longest_run(codes[16:1040]),
+        "int1_peak_pct": metrics.peak_pct(held, SETTLED_FROM, 1040),
+    }
+    figures.update(loop_checks(table, vdd, 1040, CHECKED_FROM, SETTLED_FROM))
+    return figures
 
 
 BENCHES = {"modulator_dc": modulator_dc, "int1_step": int1_step, "startup": startup, "sndr_tt": sndr_tt}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import metrics, post
-from .waveform import MeasurementError, crossings, read_table, sample
+from .waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCKS = 256
@@ -92,12 +92,8 @@ def simulate(folder, header, netlist, speed):
 def measure(folder, vdd, period):
     table = read_table(folder / "modulator_sine.txt", ["time", "clk", "dout0", "dout1", "dout2"] + post.LOOP_COLUMNS)
     time = table["time"]
-    ends = crossings(time, table["ph1"], vdd / 2, rising=False)
-    ends = ends[ends > period / 2]
-    if ends.size < CLOCKS:
-        raise MeasurementError(f"{ends.size} PH1 phases in a record that needs {CLOCKS}")
-    held = sample(time, table["x1"], ends[:CLOCKS])
-    inside = (time >= (FIRST - 0.5) * period) & (time <= ends[CLOCKS - 1])
+    held, ends = post.held_x1(table, vdd, period, CLOCKS)
+    inside = (time >= (FIRST - 0.5) * period) & (time <= ends[-1])
     figures = {
         "int1_peak_pct": metrics.peak_pct(held, FIRST, CLOCKS),
         "int1_glitch_pct": np.abs(table["x1"][inside]).max() / metrics.FULL_SCALE * 100,

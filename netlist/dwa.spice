@@ -3,12 +3,15 @@
 .subckt dwa THERM0 THERM1 THERM2 THERM3 PH1 PH2 CLK RST_N SEL0 SEL1 SEL2 SEL3 DOUT0 DOUT1 DOUT2 VDD VSS
 
 * sense inputs like a logic gate
-* The input bridge reads 0 below 30 % of the supply and 1 above 70 %, with 20 ps of delay. A single threshold at
-* half the supply once stopped a run at a comparator decision. In between it reports an unknown level, so the logic
-* sees each edge twice (0 to x, x to 1) and its registers are written to load the same value both times.
+* The input bridge reads 0 below 30 % of the supply and 1 above 70 %. A single threshold at half the supply once
+* stopped a run at a comparator decision. In between it reports an unknown level, so the logic sees each edge twice
+* (0 to x, x to 1) and its registers are written to load the same value both times.
+* The bridge has no delay, so every input change lands on the analog time point that found it. With 20 ps, two
+* comparator outputs that switched a few ps apart could land inside one later time step, and d_cosim then posted
+* only the last of the SEL changes that they caused: one SEL line kept its old level until its value next changed.
 asense [%vd(THERM3 VSS) %vd(THERM2 VSS) %vd(THERM1 VSS) %vd(THERM0 VSS) %vd(PH1 VSS) %vd(PH2 VSS) %vd(CLK VSS) %vd(RST_N VSS)]
 + [dtherm3 dtherm2 dtherm1 dtherm0 dph1 dph2 dclk drst_n] dwa_sense
-.model dwa_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
+.model dwa_sense adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=0 fall_delay=0
 
 * pointer logic in Icarus
 * Vectors map MSB first. The 1 ns output delay stands for the synthesised logic and is what its therm-to-sel path

@@ -109,6 +109,20 @@ def test_peak_takes_the_largest_magnitude_in_the_window():
     assert metrics.peak_pct(values, 17, 256) == pytest.approx(20.0)
 
 
+def test_longest_run_counts_the_longest_stretch_of_one_code():
+    codes = np.array([1, 2, 1, 2] * 10 + [0] * 43 + [1, 2] * 10 + [3] * 10 + [2, 3] * 5)
+    assert metrics.longest_run(codes) == 43
+    assert metrics.longest_run(codes[::-1]) == 43
+    assert metrics.longest_run(codes[83:]) == 10
+    assert metrics.longest_run(np.full(7, 4)) == 7
+    assert metrics.longest_run(np.array([2, 3])) == 1
+
+
+def test_longest_run_refuses_an_empty_record():
+    with pytest.raises(MeasurementError):
+        metrics.longest_run(np.array([], dtype=int))
+
+
 # spectrum
 
 def tone(size, cycles, amplitude, phase=0.3):

@@ -207,10 +207,49 @@ def test_sndr_tt_uses_the_recorded_clocks(tmp_path):
     size = 1024
     phase = 2 * np.pi * 3 * np.arange(1041) / size
     codes = np.clip(np.round(2 + 1.0 * np.sin(phase - 2 * np.pi * 3 * 16 / size)), 0, 4).astype(int)
-    time = np.arange(0, 1041.2 * PERIOD, PERIOD / 8)
-    write(tmp_path / "sndr_tt.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, codes)})
+    time = np.arange(0, 1041.2 * PERIOD, PERIOD / 40)
+    write(tmp_path / "sndr_tt.txt",
+          {"time": time, "clk": clock_wave(time), **dout_waves(time, codes), **loop_waves(time, codes)})
+    figures = post.sndr_tt(tmp_path, VDD, PERIOD)
     expected = metrics.sndr_db(metrics.levels(codes[16:1040]), 3, 16)
-    assert post.sndr_tt(tmp_path, VDD, PERIOD)["sndr_db"] == pytest.approx(expected)
+    assert figures["sndr_db"] == pytest.approx(expected)
+    assert figures["sel_mismatch_clocks"] == 0
+    assert figures["longest_run_clocks"] == np.diff(np.flatnonzero(np.diff(codes[16:1040]))).max()
+
+
+def test_sndr_tt_shows_a_stuck_code_and_its_x1(tmp_path):
+    codes = np.array(([1, 2, 2, 3] * 300)[:1041])
+    codes[600:643] = 0
+    time = np.arange(0, 1041.2 * PERIOD, PERIOD / 40)
+    loop = loop_waves(time, codes)
+    # x1 runs away while the code sticks; the held value at PH1's end of clock 620 is 0.4 V
+    loop["x1"] = np.where((time > 619.5 * PERIOD) & (time < 620.6 * PERIOD), 0.4, 0.01)
+    write(tmp_path / "sndr_tt.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, codes), **loop})
+    figures = post.sndr_tt(tmp_path, VDD, PERIOD)
+    assert figures["longest_run_clocks"] == 43
+    assert figures["int1_peak_pct"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["sel_mismatch_clocks"] == 0
+
+
+def test_sndr_tt_counts_a_sel_that_misses_its_code(tmp_path):
+    codes = np.array(([1, 2, 2, 3] * 300)[:1041])
+    time = np.arange(0, 1041.2 * PERIOD, PERIOD / 40)
+    loop = loop_waves(time, codes)
+    # one SEL line stays low through the PH2 of decision 500, whose code is 3
+    assert codes[499] == 3
+    loop["sel2"][(time > 500.0 * PERIOD) & (time < 500.6 * PERIOD)] = 0.0
+    write(tmp_path / "sndr_tt.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, codes), **loop})
+    assert post.sndr_tt(tmp_path, VDD, PERIOD)["sel_mismatch_clocks"] == 1
+
+
+def test_sndr_tt_refuses_a_record_without_sel(tmp_path):
+    codes = np.full(1041, 2)
+    time = np.arange(0, 1041.2 * PERIOD, PERIOD / 8)
+    loop = loop_waves(time, codes)
+    del loop["sel3"]
+    write(tmp_path / "sndr_tt.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, codes), **loop})
+    with pytest.raises(MeasurementError, match="sel3"):
+        post.sndr_tt(tmp_path, VDD, PERIOD)
 
 
 def test_sine_peak_reads_x1_at_the_end_of_ph1(tmp_path):
