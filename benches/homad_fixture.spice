@@ -11,11 +11,14 @@
 * simulator settings of every whole-circuit run
 * Trapezoidal integration needs about two thirds of the Newton iterations of gear here. At reltol 3e-4 five of the
 * 24 runs of a sign-off stopped with "timestep too small" at a decision or the comparators' reset, at the same
-* instant in every run of the same tree; the four of those decks that were tried at 1e-4 ran to their ends, at 1.13 to 1.36 times the
-* iterations a clock. A run that still stops is a failed run, never repeated under other settings.
+* instant in every run of the same tree; the four of those decks that were tried at 1e-4 ran to their ends, at 1.13
+* to 1.36 times the iterations a clock. xmu 0.45 damps the trapezoidal rule a little: undamped, the held output
+* latches of the comparators rang from one time point to the next through the long steps of a slow-speed clock, and
+* runs at ss_cold slow stopped at a quiet CLK rise. It costs under 2 % more iterations. A run that still stops is a
+* failed run, never repeated under other settings.
 * cshunt and rshunt put 0.01 fF and 1 TOhm on every node, so no node floats. The step is capped at a twentieth of the
 * clock.
-.options method=trap reltol=1e-4 cshunt=1e-17 rshunt=1e12
+.options method=trap reltol=1e-4 xmu=0.45 cshunt=1e-17 rshunt=1e12
 .param tstep={tclk/100} tmaxstep={tclk/20}
 
 * supply ramps from zero and runs start without an operating point, so no latch or floating node has to be resolved

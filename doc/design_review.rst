@@ -1,9 +1,9 @@
 Design review
 =============
 
-Two readings of the plan before design, by hand calculation and ideal-loop difference equations, found the failing
-cases below. Each row gives the case, its severity, what the design does about it, and the bench or test in this
-repository that covers it. Rows marked *later* name a part that is not built yet; that part is on the pending list.
+Readings of the plan before design, by hand calculation and ideal-loop difference equations, and readings of each
+transistor cut with its runs found the failing cases below. Each row gives the case, its severity, what the design
+does about it, and the bench or test in this repository that covers it. Rows marked *later* name a part that is not built yet; that part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,74 @@ repository that covers it. Rows marked *later* name a part that is not built yet
      - minor
      - The comparator bench prints the decision time at 0.1 mV, held to 1.5 ns at every corner.
      - comparator (row comparator_decision)
+   * - Five of the 24 whole-circuit runs stop with "timestep too small" at the slow corners, so startup,
+       mean_code_error, int1_peak and both SEL rows have no figure there; the stops repeat at the same instant.
+     - serious
+     - Every whole-circuit bench runs at reltol 1e-4 from the start, one setting in the fixture. A run that still
+       stops is a failed run and is listed with its point and time. The band-edge sine at ss_cold slow still stopped
+       at the same CLK rise; the output latch's floating K node rang there and now has a leaker (MKL).
+     - every whole-circuit bench at every corner and speed
+   * - The revised circuit has no transistor SNDR: sndr_tt is cut at 2 minutes in CI.
+     - serious
+     - make sndr runs the full record at tt, both speeds, outside CI; the figures stand beside the ideal loop's for
+       the same record in the design notes. main_sndr_tt stays pending in CI.
+     - make sndr (sndr_tt); python3 -m homad.model for the ideal loop
+   * - Both sign-off configurations start at once with all eight cores each.
+     - minor
+     - make test gives the drawn integrator's configuration one core and the modulator's the rest.
+     - CI time in the design notes
+   * - OTA1's common mode after reset depends on a bias width trimmed into a window of about 2 %, and int1_step
+       measures one refresh after reset.
+     - serious
+     - later: a two-step reset release and the bias diode at its design width
+     - later: int1_step with ten mismatch samples at ss_hot_bcs and ss_cold_bcs
+   * - The outer thresholds' spread was measured only at tt fast, and the reference pair's gain mismatch is not
+       stored, so the spread at slow speed may exceed 20 mV.
+     - serious
+     - later: threshold mismatch runs at slow speed and the slow corners, the comparator mended where needed
+     - later: make mismatch (thresholds at tt slow, ss_hot slow, ss_cold slow)
+   * - The mean-code row reads one count at quarter scale whatever the decisions do, and decision_error_v has no row.
+     - serious
+     - later: the mean error corrected by x1's end states and decision_error_v as project rows
+     - later: modulator_dc; the ideal loop's identity is tested in tests/test_model.py
+   * - signoff's extraction of the drawn integrator doubles the cost of a clock, so the whole-circuit runs stay on the
+       schematic.
+     - serious
+     - later: the project's own extraction with merged fingers, measured for cost before it enters the runs
+     - later: whole-circuit benches with integrator1's layout key
+   * - The drawn integrator's settling rows are held open and its gain and phase margin have no extracted figure.
+     - serious
+     - later: two output pins, the bias cell drawn, benches of drawn cells only
+     - later: signoff/integrator1.toml at every corner and speed
+   * - The input pins are kicked at PH1's fall while the summer's C0 still follows them through the decision.
+     - serious
+     - later: the input switches open after the slowest decision; decision_error_v as a project row
+     - later: modulator_sine and modulator_dc
+   * - The first full-length runs hold code 0 for 37 and 43 clocks near a negative peak of the sine.
+     - serious
+     - One SEL line kept its old level for those clocks while DOUT read 0, so the DAC gave -0.4 V and the loop lost
+       its feedback. The d_cosim link had dropped that SEL change: two comparator outputs that switched a few ps
+       apart reached it inside one time step through the input bridge's 20 ps delay, and it posts only the last
+       output change of such a step. The input bridge has no delay now.
+     - dwa_edges at every corner and speed (row dwa_close_edges) and the planted slip bridge_delay; sndr_tt prints
+       sel_mismatch_clocks, longest_run_clocks and int1_peak_pct
+   * - Rerunning a stopped deck at reltol 1e-4 does not fit the bench's time cap.
+     - serious
+     - No rerun: every whole-circuit bench runs at 1e-4 from the start, its minutes sized from its clocks.
+     - every whole-circuit bench; CI time
+   * - Sampling C0 with Cs1 at PH1E's fall would put C0's switch charge on the floating summing node.
+     - serious
+     - later: the input switches on a late phase, which leaves C0's sampling as it is
+     - later: thresholds; decision_error_v
+   * - decision_error_v reads u inside the kick at PH1's fall.
+     - serious
+     - later: u taken at PH1E's fall, with a test record that kicks the pins
+     - later: tests/test_post.py; decision_error_v row
+   * - The work of this round overruns 75 minutes of CI.
+     - serious
+     - A budget line for each addition in the design notes before the final run; no second DC point.
+     - CI time in the design notes
+   * - A rerun discards the stopped attempt's record, so a rare event can pass unseen.
+     - serious
+     - No rerun; the SEL check is printed by every whole-circuit bench, sndr_tt too.
+     - rows sel_hold_dc and sel_hold_sine; sndr_tt

@@ -1,7 +1,5 @@
 """Loop of the modulator in difference equations"""
 
-import sys
-
 import numpy as np
 
 from . import metrics
@@ -55,4 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()

@@ -138,18 +138,25 @@ machine loaded as in CI), and plot its output spectrum to `build/demo/spectrum.p
 
     make demo
 
-Run the measurement tests, the drawn first integrator's checks (`signoff run signoff/integrator1.toml`: DRC, LVS, its settling row and the planted layout slip) and every bench at every corner (`signoff run signoff/homad.toml`):
+Run the measurement tests, the drawn first integrator's checks (`signoff run signoff/integrator1.toml`: DRC, LVS, its
+settling row and the planted layout slip) and every bench at every corner (`signoff run signoff/homad.toml`):
 
     make test
 
-`.ci/run` installs the Python packages and runs `make test` from an empty home folder.
+Both commands install the pinned Python packages of `requirements.txt` first. `make test` gives the drawn
+integrator's checks one core and the modulator's benches the others, so no more simulations run at once than the
+machine has cores. `.ci/run` installs the system packages and runs `make test` from an empty home folder.
 
-Two longer runs are made by hand and never in CI, and their results are recorded in the documents:
+Three longer runs are made by hand and never in CI, and their results are recorded in the documents:
 
 | command | what it runs |
 |---|---|
+| `make sndr` | sndr_tt over its full 1041 clocks at tt, both speeds (configuration sndr/homad.toml) |
 | `make crossings` | each block bench at the crossing corners (slow and cold, fast and hot at 1.08 V, passives against transistors), written to doc/crossings.md |
 | `make mismatch` | ten mismatch samples of the thresholds bench and three of modulator_dc at tt (configuration mismatch/homad.toml) |
+
+`python3 -m homad.model` prints the ideal loop's figures for the record of sndr_tt, which the transistor figures are
+read against.
 
 ## Layout of the repository
 

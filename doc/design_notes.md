@@ -604,3 +604,46 @@ Every threshold's sigma is inside the 20 mV of rows threshold0_sigma to threshol
 The figures fall on a 6 mV grid of the bench's input ramp, which is its resolution here. The model takes these
 thresholds per sample.
 
+
+## Loop held at code 0 by a dropped SEL change
+
+The first full-length runs of the revised circuit (sndr_tt at tt, reltol 1e-4) held code 0 for 43 clocks from clock
+924 at fast speed and for 37 clocks from clock 592 at slow speed, near negative peaks of the sine. The slow run was
+repeated from the same deck with the loop's nodes saved from clock 560 (`.tran` start time, nothing else changed),
+and it held code 0 from clock 592 again. At that decision THERM1 fell 2.01 ns after CLK fell and THERM0 about 40 ps
+later, so the code went from 2 to 0. SEL2 followed 1.1 ns later, but SEL3 stayed high for the next 37 clocks while
+DOUT read 0. The DAC therefore gave -0.4 V in place of -0.8 V. With u near -0.4 V the first integrator got almost no
+error and stood at x1 = -0.110 V, the second integrator added that every clock until it saturated at -1.17 V, and y
+stayed below -0.6 V, so every decision was 0. The loop came back at clock 629, when the rising sine had pulled x2 up
+far enough for a code 1 and SEL3 changed again. The fast run, repeated the same way with nodes saved from clock 900,
+showed the same at clock 924: the code went from 2 to 0 and SEL0 stayed high.
+
+The pointer logic was right and the circuit did what SEL told it. The SEL change was lost in the d_cosim link.
+Through the input bridge's 20 ps delay, the two THERM changes found at successive analog time points fell inside one
+later time step. d_cosim runs the logic once for each input time in such a step and posts the outputs that changed
+after each run, and each posting clears the change flags of the one before. So only the SEL line changed last
+reached its bridge, while d_cosim's own record held the new level of the other and never sent it again. A deck of a
+dozen lines run here (two ramps 1 to 9 ps apart through the same bridges into a module that passes its inputs to its
+outputs) lost the first change in 12 of 40 combinations of offset and step cap with a 20 ps input delay, and in none
+with no delay. With no delay every input change lands on the time point that found it, so one step carries one
+input time and one posting.
+
+The input bridge now has no delay, and the 1 ns of the logic stays in d_cosim's output delay. Bench dwa_edges
+drives the pointer logic through its bridges with 18 decisions whose changing comparator outputs switch 2 to 9 ps
+apart and checks SEL and DOUT against a replay of the rotation (row dwa_close_edges, every corner and speed). At tt
+fast it read 14 errors with the 20 ps bridge and 0 without. The planted slip bridge_delay puts the delay back. The
+link does not depend on the corner, so this bench and the SEL count of every whole-circuit bench show it wherever it
+could occur. sndr_tt now saves SEL and prints sel_mismatch_clocks, the longest run of one code and the held x1 peak.
+
+## A whole-circuit run stopped at a quiet CLK rise
+
+modulator_sine at ss_cold slow stopped at 97.8 us, the CLK rise of clock 245, at reltol 1e-4 exactly where it had
+stopped at 3e-4. A run of the same deck with every node saved from clock 243.3 showed nothing switching: the steps
+had grown to the 20 ns cap, and the solver failed at every step size after the breakpoint of the CLK edge. The K
+node of each comparator's output latch, the common source of its set devices, floats while LATCH is low. It sat at
+-0.165 V, kicked there when LATCH fell, and it and the SA, SB, QB and THERM nodes next to it alternated from one time
+point to the next (by up to 3.8 mV on SA and SB), which is trapezoidal integration ringing on a node that has almost
+no capacitance of its own. A weak leaker (MKL, 0.15u/2u, gate on VDD) now holds K at ground while MSK is open. It
+cannot write the latch: SA and SB are low whenever LATCH is, and the latch's own devices are far stronger. The
+comparator bench at ss_hot still reads 2.46 mV offset sigma over 30 samples and a decision in 1.364 ns at 0.1 mV
+(1.359 ns before).
