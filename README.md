@@ -32,7 +32,7 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 | bias | cells/bias.sch | IBIAS mirror and cascode biases; SPEED switches the mirror legs 4:1; the NMOS diode and mirror legs sit on a replica of the OTA's folding node, so VBN is the gate voltage that the OTA's sinks need |
 | dac_unit | cells/dac_unit.sch | one DAC element's bottom-plate switches, input transmission gates in PH1, VREFP or VREFN in PH2 |
 | summer | cells/summer.sch | C0, C1, C2 a side (2, 12 and 3 units of 25 fF); bottom plates follow u, x1 and x2 while PH2 is low, top plates reset to VCM in PH2E |
-| comparator | cells/comparator.sch | preamplifier (gain about 5) with signal and reference pairs and output offset storage, auto-zeroed in PH2; StrongARM with 10 fF on its regenerating nodes and 0.3u reset devices; output latch written only while LATCH is high |
+| comparator | cells/comparator.sch | preamplifier (gain about 5) with signal and reference pairs and output offset storage, auto-zeroed in PH2; StrongARM with 10 fF on its regenerating nodes and 0.3u reset devices; output latch written only while LATCH is high, its set devices' common source held at ground by a weak leaker |
 | ladder | cells/ladder.sch | rppd string from VREFP to VREFN, four threshold taps and VCMI, each decoupled by MIM |
 | clkgen | cells/clkgen.sch | non-overlapping PH1, PH2, their early phases and LATCH from CLK; each phase starts from a ramp node on a capacitor, with kit inverters as drivers and no resistor; 43 transistors |
 | integrator1 | netlist/integrator1.spice, layout/integrator1.tcl | OTA, four DAC units sharing Cs1 (4 x 62.5 fF), Ci1 0.75 pF, 2 pF output load, reset switches; capacitor values in netlist/integrator_caps.spice, which the benches and the layout read too; drawn, with DRC, LVS and the extracted settling row in signoff/integrator1.toml |
@@ -42,9 +42,11 @@ DOUT is the level 0 to 4, and the loop-scale level is v = 0.4 (DOUT - 2) V.
 | homad | netlist/homad.spice | the modulator |
 
 The bridges of the pointer logic are the only ideal elements: the input bridge switches at 30 % and 70 % of VDD with
-20 ps of delay, the logic adds 1 ns, and the output bridges ramp in 100 ps into kit inverters. The therm-to-sel path of
-the synthesised logic must meet that 1 ns, and SEL must settle inside the decision gap (3.24 ns at ff_cold, `signoff sim` of bench
-clkgen at commit 4f7bf84, fast speed, schematic).
+no delay, the logic adds 1 ns, and the output bridges ramp in 100 ps into kit inverters. The therm-to-sel path of the
+synthesised logic must meet that 1 ns, and SEL must settle inside the decision gap (3.24 ns at ff_cold, `signoff sim`
+of bench clkgen at commit 4f7bf84, fast speed, schematic). The input bridge must have no delay: with one, two
+comparator outputs that switch a few ps apart can reach ngspice's d_cosim link inside one time step, and the link
+then passes on only the last SEL change that they cause. Bench dwa_edges checks this at every corner and speed.
 
 The pointer logic takes the count of the decision at PH2's rise and holds SEL through PH2, so nothing that the
 comparators do while they reset in PH2 reaches the DAC. The pointer advances at PH1's rise, and DOUT is registered at
@@ -53,16 +55,12 @@ meets the 1 ns from the decision at the kit's slow corner (bench dwa_flow).
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 7e82eb3 (2026-12-21; the clone was
-taken at 805f37c, the same tree before its message was reworded), at the four corners and both speeds, with an
-empty home folder beside the locked limits. It took 66 minutes. The modulator's rows are on schematics with
-estimated wire loads. The drawn first integrator's rows are on its extraction, with every other block of their bench
-on its schematic. The modulator's configuration ended SIGNOFF FAIL in that run, only because five rows whose runs
-stopped at one or three points were missing from the pending list. They were added after it with the figures below.
-A second `bash .ci/run` on a clean clone of commit c99a1c2, which holds that list, ended SIGNOFF OPEN for both
-configurations with exit 0 in 58 minutes (3491 s), with the same figures and the same stops. The drawn integrator's
-configuration ended SIGNOFF OPEN in both runs. No
-model figures exist yet.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 92418c0 (2026-12-22), at the four
+corners and both speeds, with an empty home folder beside the locked limits. It took 69 minutes, with two sndr_tt
+runs on the same machine for most of it, and both configurations ended SIGNOFF OPEN. The modulator's rows are on
+schematics with estimated wire loads. The drawn first integrator's rows are on its extraction, with every other
+block of their bench on its schematic. Every whole-circuit run reached its end. The transistor SNDR comes from
+`make sndr` on the same circuit, outside CI. No model figures exist yet.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -70,23 +68,24 @@ model figures exist yet.
 | first integrator settling, fast | at most 45 ns | 24.5 ns | ss_hot | schematic | met |
 | first integrator settling, fast | at most 45 ns | 34.5 ns | ss_cold | extracted | open: the bench's other blocks are not drawn |
 | first integrator settling, slow | at most 180 ns | 68.1 ns | ss_cold | schematic | met |
-| first integrator settling, slow | at most 180 ns | 90.9 ns | ff_cold | extracted | open: the bench's other blocks are not drawn |
+| first integrator settling, slow | at most 180 ns | 90.8 ns | ff_cold | extracted | open: the bench's other blocks are not drawn |
 | first integrator phase margin, PH2 | at least 60 deg | 74.6 deg | ff_cold, fast | schematic | met |
 | second integrator phase margin, PH2 | at least 45 deg | 74.5 deg | ff_cold, slow | schematic | met |
 | CMFB phase margin | at least 45 deg | 89.1 deg | ss_hot, slow | schematic | met |
 | first integrator phase margin, PH1 | at least 60 deg | 73.9 deg | ff_cold, fast | schematic | met |
 | second integrator phase margin, PH1 | at least 45 deg | 69.5 deg | ss_hot, fast | schematic | met |
-| start-up | at most 64 clocks | 20 clocks | ss_hot, fast | schematic | open: the run stopped at ss_cold, fast |
-| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | three points | schematic | open: the run stopped at ss_cold, fast |
-| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 16.5 % FS | tt, slow | schematic | open: three runs stopped |
-| SNDR on transistors, 1024 clocks | at least 60 dB | none | tt | schematic | open: the run does not finish in CI |
+| start-up | at most 64 clocks | 29 clocks | ss_cold, fast | schematic | met |
+| mean-code error, quarter scale | at most 1 % FS | 0.39 % FS | tt, fast | schematic | met |
+| peak held x1, -6 dBFS at the band edge | at most 30 % FS | 16.9 % FS | ss_cold, fast | schematic | met |
+| SNDR on transistors, 1024 clocks | at least 60 dB | 69.4 dB | tt, fast (75.1 dB slow) | schematic | open: make sndr only, CI stops the run |
 | comparator offset sigma, 30 samples | at most 12 mV | 2.14 mV | tt | schematic | met |
 | comparator decision at 0.1 mV | at most 1.5 ns | 1.36 ns | ss_hot | schematic | met |
 | power, fast | at most 1.7 mW | 1.13 mW | tt | schematic | met |
 | power, slow | at most 0.5 mW | 0.307 mW | tt | schematic | met |
-| SEL steady through PH2, quarter scale | 0 clocks | 0 clocks | seven points | schematic | open: the run stopped at ss_cold, fast |
-| SEL steady through PH2, band-edge sine | 0 clocks | 0 clocks | five points | schematic | open: three runs stopped |
+| SEL steady through PH2, quarter scale | 0 clocks | 0 clocks | every point | schematic | met |
+| SEL steady through PH2, band-edge sine | 0 clocks | 0 clocks | every point | schematic | met |
 | pointer logic through its bridges | 0 errors | 0 errors | every corner | schematic | met |
+| pointer logic, comparator outputs a few ps apart | 0 errors | 0 errors | every point | schematic | met |
 | pointer logic testbench | 0 failures | 0 failures | Icarus | RTL | met |
 | pointer logic, unknown outputs after reset | 0 bits | 0 bits | Icarus | RTL | met |
 | pointer logic, route violations | 0 | 0 | stock flow | routed | met |
@@ -94,11 +93,15 @@ model figures exist yet.
 | pointer logic, hold slack, slow and fast, 5 % derate | at least 0 ns | 47.2 ns | fast | routed | met |
 
 The drawn first integrator has no DRC error and matches its netlists in LVS. The planted slips are caught in the
-same run: both PMOS cascode gates of the OTA on the top sources' bias (ota_gain, 56.5 dB), the pointer advanced by
-the live comparator code (dwa_bench, 15,195 failures) and a Ci unit of the capacitor array typed as the other side's
-net (LVS). Where a whole-circuit run stopped, ngspice reported "timestep too small" during a comparator decision, at
-a comparator reset or at CLK's rise, at ss_cold (both speeds) and ss_hot (slow). The open rows and their reasons are
-in `signoff/pending`, and the stops and the CPU cost of a clock are in doc/design_notes.md.
+same run: both PMOS cascode gates of the OTA on the top sources' bias (ota_gain), the pointer advanced by the live
+comparator code (dwa_bench), a delay in the pointer logic's input bridge (dwa_close_edges, 14 errors at every point)
+and a Ci unit of the capacitor array typed as the other side's net (LVS). The open rows and their reasons are in
+`signoff/pending`, and the cost of a clock is in doc/design_notes.md.
+
+The transistor SNDR over the full record (`make sndr`, 1041 clocks, clocks 17 to 1040) reads 69.4 dB at fast speed and
+75.1 dB at slow speed, with SEL steady in every clock, against 66.5 dB for the ideal loop on the same record. Over 1024
+clocks the estimator spreads by about 2 dB with the input's phase, so these say that the loop converts. The
+specification's 66 dB is held by the model over 2^16 clocks.
 
 ![Output spectrum at tt, fast](doc/spectrum_tt_fast.png)
 
@@ -133,7 +136,7 @@ HOMAD needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its
 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`).
 
-Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (1,545 CPU-s with the
+Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (1,249 CPU-s with the
 machine loaded as in CI), and plot its output spectrum to `build/demo/spectrum.png`:
 
     make demo

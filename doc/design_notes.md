@@ -93,7 +93,7 @@ bridge switching at 30 % and 70 % of the supply, as a logic input does, the same
 run with a 100 ps bridge delay. The 30 %/70 % bridge is kept. A run at reltol 1e-4 also passed, at about twice the CPU
 time.
 
-## Solver stops in the whole-circuit runs (open)
+## Solver stops in the whole-circuit runs
 
 The bridge hysteresis removed the stop at clock 65 of the tt run, but the CI run of commit 3778bab still lost
 whole-circuit runs:
@@ -635,15 +635,84 @@ fast it read 14 errors with the 20 ps bridge and 0 without. The planted slip bri
 link does not depend on the corner, so this bench and the SEL count of every whole-circuit bench show it wherever it
 could occur. sndr_tt now saves SEL and prints sel_mismatch_clocks, the longest run of one code and the held x1 peak.
 
-## A whole-circuit run stopped at a quiet CLK rise
+## Whole-circuit runs stopped at a quiet CLK rise
 
 modulator_sine at ss_cold slow stopped at 97.8 us, the CLK rise of clock 245, at reltol 1e-4 exactly where it had
 stopped at 3e-4. A run of the same deck with every node saved from clock 243.3 showed nothing switching: the steps
-had grown to the 20 ns cap, and the solver failed at every step size after the breakpoint of the CLK edge. The K
-node of each comparator's output latch, the common source of its set devices, floats while LATCH is low. It sat at
--0.165 V, kicked there when LATCH fell, and it and the SA, SB, QB and THERM nodes next to it alternated from one time
-point to the next (by up to 3.8 mV on SA and SB), which is trapezoidal integration ringing on a node that has almost
-no capacitance of its own. A weak leaker (MKL, 0.15u/2u, gate on VDD) now holds K at ground while MSK is open. It
-cannot write the latch: SA and SB are low whenever LATCH is, and the latch's own devices are far stronger. The
+had grown to the 20 ns cap, and the solver failed at every step size after the breakpoint of the CLK edge. The
+nodes around each comparator's held output latch (SA, SB, QB and THERM, and the set devices' common source K)
+alternated from one time point to the next, by up to 3.8 mV on SA and SB. That is the undamped trapezoidal rule
+ringing on nodes whose time constants are a few ps, far below the step. K also floated 0.165 V below ground after
+LATCH fell.
+
+A weak leaker (MKL, 0.15u/2u, gate on VDD) now holds K at ground while MSK is open, so no node of the latch floats.
+It cannot write the latch: SA and SB are low whenever LATCH is, and the latch's own devices are far stronger. The
 comparator bench at ss_hot still reads 2.46 mV offset sigma over 30 samples and a decision in 1.364 ns at 0.1 mV
-(1.359 ns before).
+(1.359 ns before). The leaker did not remove the stop. With it and the bridge without delay, the same bench stopped
+at 12.2 us, again at a quiet CLK rise, with SA and SB ringing by 5.7 mV. Capping the step at 5 ns left the ringing
+(10.7 mV) in place. With xmu 0.45, which blends a little backward-Euler damping into the trapezoidal rule, the
+ringing fell to 0.05 mV and that deck passed the point (diagnostic runs of 40 clocks).
+
+The fixture now sets xmu 0.45 for every whole-circuit run. xmu 0.45 had ended six runs at the comparators' reset in
+an earlier sign-off run, at reltol 3e-4 and with the 1u reset devices that have since been narrowed to 0.3u. At
+reltol 1e-4 on the present circuit it cost 1.2 % to 1.8 % more iterations (modulator_dc at tt and ss_cold, fast,
+and startup at ss_cold fast), and the three band-edge sine runs that had stopped ran to their ends (runs by hand,
+eight runs sharing the cores, schematic):
+
+| bench | corner | speed | result | iterations a clock |
+|---|---|---|---|---|
+| modulator_sine | ss_cold | slow | int1_peak 15.6 % FS, SEL steady | 1,713 |
+| modulator_sine | ss_cold | fast | int1_peak 16.9 % FS, SEL steady | 1,630 |
+| modulator_sine | ss_hot | slow | int1_peak 15.6 % FS, SEL steady | 1,655 |
+| modulator_dc | ss_cold | fast | code error 0.39 % FS, SEL steady | 1,646 |
+| modulator_dc | tt | fast | code error 0.39 % FS, SEL steady | 1,791 |
+| startup | ss_cold | fast | settles in 29 clocks | 1,383 |
+
+## CPU per clock, fourth round
+
+ngspice's counters (`rusage all`) with eight runs sharing the eight cores, as `make test` now runs them (the drawn
+integrator's checks on one core, the modulator's benches on the other seven), whole modulator on schematics. The
+lines below were written before the CI run, one for each change of this round:
+
+| change | cost |
+|---|---|
+| reltol 1e-4 in place of 3e-4 | modulator_dc at tt fast 1,771 iterations a clock against 1,225, 1.45 times |
+| xmu 0.45 | 1.2 % to 1.8 % more iterations (table above) |
+| runs that reach their ends | about 400 more clocks over the 24 runs than the stopped runs of the last CI, about 1,700 CPU-s |
+| bench dwa_edges and its planted slip | 16 runs of the pointer logic alone, 28 CPU-s each at fast speed |
+| sndr_tt saving SEL and the loop's outputs | none in CI, where the run stops at 2 minutes |
+| leaker MKL | 4 transistors beside about 520 |
+| the two sign-off runs sharing the cores | 2.2 to 2.5 ms an iteration with eight runs against 6.7 ms with sixteen (CI run of 7e82eb3) |
+
+A clock then costs 3.4 CPU-s (startup) to 4.4 CPU-s (modulator_dc at tt fast), and the whole-circuit benches of a
+sign-off run, 3,856 clocks over their corners and speeds, need about 16,000 CPU-s, about 38 minutes on seven cores.
+The budget of 2.5 s a clock stays missed after its three recorded attempts (trapezoidal integration with its
+settings, the comparator's gentler reset and regeneration, the clock generator without resistors), so sndr_tt runs
+outside CI.
+
+## Transistor SNDR over the full record
+
+`make sndr` on the circuit of commit 92418c0 (schematic, the run of sndr/homad.toml in a clone of that circuit, beside
+the CI run below), sndr_tt at tt over 1041 clocks, clocks 17 to 1040 with a Hann window and the band to fs/64:
+
+| speed | SNDR | longest run of one code | held x1 peak | SEL count against DOUT | iterations a clock | CPU-s a clock |
+|---|---|---|---|---|---|---|
+| fast | 69.4 dB | 13 clocks | 16.1 % FS | 0 clocks differ | 1,718 | 4.7 |
+| slow | 75.1 dB | 10 clocks | 16.2 % FS | 0 clocks differ | 1,768 | 4.8 |
+
+The ideal loop on the same record, input bin and window reads 66.5 dB, with a longest run of 14 clocks and a held x1
+peak of 16.5 % FS (`python3 -m homad.model`). Over 1024 clocks the estimator spreads by about 2 dB on an ideal loop
+with the input's phase, so the transistor figures say that the loop converts, not that it beats the ideal one. The
+specification's 66 dB is held by the model over 2^16 clocks. main_sndr_tt stays on the pending list because CI cannot
+hold the two runs.
+
+## CI run of commit 92418c0
+
+`bash .ci/run` on a clean clone of commit 92418c0, with an empty home folder beside the locked limits, ended exit 0
+in 4112 s (69 minutes) on 8 cores, with the two sndr_tt runs above on the same machine for most of it. Both
+configurations ended SIGNOFF OPEN. Every whole-circuit run of the modulator's configuration reached its end at every
+corner and speed, and startup, mean_code_error, int1_peak and both SEL rows are met everywhere. The only open rows of
+the modulator are main_sndr_tt (stopped at 2 minutes) and the two model rows. The three planted slips of the
+modulator's configuration were caught, bridge_delay with 14 errors at every point of dwa_edges. A clock of the
+whole-circuit benches cost 1,359 to 1,792 Newton iterations and 4.3 to 5.5 CPU-s, with ten runs sharing the eight
+cores.
