@@ -615,7 +615,8 @@ later, so the code went from 2 to 0. SEL2 followed 1.1 ns later, but SEL3 stayed
 DOUT read 0. The DAC therefore gave -0.4 V in place of -0.8 V. With u near -0.4 V the first integrator got almost no
 error and stood at x1 = -0.110 V, the second integrator added that every clock until it saturated at -1.17 V, and y
 stayed below -0.6 V, so every decision was 0. The loop came back at clock 629, when the rising sine had pulled x2 up
-far enough for a code 1 and SEL3 changed again. The fast run, repeated the same way with nodes saved from clock 900,
+far enough for a code 1. The pointer then moved on, the logic drove SEL3 high again, which brought its record and the
+line back into step, and from clock 630 the DAC followed the codes. The fast run, repeated the same way with nodes saved from clock 900,
 showed the same at clock 924: the code went from 2 to 0 and SEL0 stayed high.
 
 The pointer logic was right and the circuit did what SEL told it. The SEL change was lost in the d_cosim link.
