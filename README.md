@@ -57,7 +57,9 @@ meets the 1 ns from the decision at the kit's slow corner (bench dwa_flow).
 
 The figures below come from one run of `bash .ci/run` on a clean clone of commit 92418c0 (2026-12-22), at the four
 corners and both speeds, with an empty home folder beside the locked limits. It took 69 minutes, with two sndr_tt
-runs on the same machine for most of it, and both configurations ended SIGNOFF OPEN. The modulator's rows are on
+runs on the same machine for most of it, and both configurations ended SIGNOFF OPEN. A second run on a clean clone of
+commit d555bd5, which changes only documents and the pending list's reasons, gave the same figures in 58 minutes
+(3503 s) with the machine otherwise idle. The modulator's rows are on
 schematics with estimated wire loads. The drawn first integrator's rows are on its extraction, with every other
 block of their bench on its schematic. Every whole-circuit run reached its end. The transistor SNDR comes from
 `make sndr` on the same circuit, outside CI. No model figures exist yet.

@@ -716,4 +716,7 @@ corner and speed, and startup, mean_code_error, int1_peak and both SEL rows are 
 the modulator are main_sndr_tt (stopped at 2 minutes) and the two model rows. The three planted slips of the
 modulator's configuration were caught, bridge_delay with 14 errors at every point of dwa_edges. A clock of the
 whole-circuit benches cost 1,359 to 1,792 Newton iterations and 4.3 to 5.5 CPU-s, with ten runs sharing the eight
-cores.
+cores. A second `bash .ci/run` on a clean clone of commit d555bd5, which changes only documents and the pending list's
+reasons, ended exit 0 in 3503 s (58 minutes) with the machine otherwise idle, both configurations SIGNOFF OPEN, with
+the same figures and the same iteration counts. A clock then cost 3.6 to 4.6 CPU-s with eight runs sharing the
+cores. The last band-edge sine run starts after the others and runs on alone for about ten minutes at the end.
