@@ -269,7 +269,7 @@ C {lab_pin.sym} 1780 220 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 250 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 220 0 1 {name=l172 sig_type=std_logic lab=VSS}
 T {MKL: a weak leaker, far weaker than the set path, that keeps K at ground while MSK is open. Left floating, K sat 0.16 V below} 1580 310 0 0 0.2 0.2 {}
-T {ground after LATCH fell, and trapezoidal integration rang on it until a whole-circuit run stopped there} 1580 330 0 0 0.2 0.2 {}
+T {ground after LATCH fell, held there only by junctions until the next decision} 1580 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 -100 0 0 {name=CWL model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1900 -130 0 0 {name=l165 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 1900 -70 0 0 {name=l166 sig_type=std_logic lab=VSS}

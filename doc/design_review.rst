@@ -168,7 +168,8 @@ does about it, and the bench or test in this repository that covers it. Rows mar
      - serious
      - Every whole-circuit bench runs at reltol 1e-4 from the start, one setting in the fixture. A run that still
        stops is a failed run and is listed with its point and time. The band-edge sine at ss_cold slow still stopped
-       at the same CLK rise; the output latch's floating K node rang there and now has a leaker (MKL).
+       at a quiet CLK rise, where the held comparator latches rang under the undamped trapezoidal rule; xmu 0.45
+       damps it, and every run of the CI run reached its end.
      - every whole-circuit bench at every corner and speed
    * - The revised circuit has no transistor SNDR: sndr_tt is cut at 2 minutes in CI.
      - serious

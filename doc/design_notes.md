@@ -680,7 +680,7 @@ lines below were written before the CI run, one for each change of this round:
 | reltol 1e-4 in place of 3e-4 | modulator_dc at tt fast 1,771 iterations a clock against 1,225, 1.45 times |
 | xmu 0.45 | 1.2 % to 1.8 % more iterations (table above) |
 | runs that reach their ends | about 400 more clocks over the 24 runs than the stopped runs of the last CI, about 1,700 CPU-s |
-| bench dwa_edges and its planted slip | 16 runs of the pointer logic alone, 28 CPU-s each at fast speed |
+| bench dwa_edges and its planted slip | 16 runs of the pointer logic alone, about 30 s each at fast speed and 120 s at slow speed (wall time in the CI run of d555bd5; the deck prints no counters) |
 | sndr_tt saving SEL and the loop's outputs | none in CI, where the run stops at 2 minutes |
 | leaker MKL | 4 transistors beside about 520 |
 | the two sign-off runs sharing the cores | 2.2 to 2.5 ms an iteration with eight runs against 6.7 ms with sixteen (CI run of 7e82eb3) |
