@@ -9,7 +9,7 @@ CORES := $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist drawn rtl layout python demo test unit signoff sndr crossings mismatch clean
+.PHONY: all netlist drawn rtl layout python demo test unit signoff sndr crossings mismatch datasheet clean
 
 all: netlist drawn rtl layout
 
@@ -102,6 +102,18 @@ mismatch: all python
 crossings: all python
 	$(PYTHON) -m homad.crossings run $(or $(CROSSINGS_DIR),build/crossings) -j 2
 	$(PYTHON) -m homad.crossings write $(or $(CROSSINGS_DIR),build/crossings) doc/crossings.md
+
+# the datasheet's plots from a sign-off run's model and modulator_sine runs and the make sndr records
+# SIGNOFF_RUN, SNDR_DIR and the model runs named by TYPICAL and WORST say where they are.
+SIGNOFF_RUN ?= build/signoff/homad
+TYPICAL ?= tt_speed_1_sample_1
+WORST ?= ss_hot_speed_1_sample_1
+
+datasheet: python
+	$(PYTHON) -m homad.datasheet doc/datasheet --typical $(SIGNOFF_RUN)/spec/model/$(TYPICAL) \
+		--worst $(SIGNOFF_RUN)/spec/model/$(WORST) \
+		--sndr-record $(or $(SNDR_DIR),build/sndr)/spec/sndr_tt/tt_speed_1.0 \
+		--sine-record $(SIGNOFF_RUN)/spec/modulator_sine/tt_speed_1
 
 clean:
 	rm -rf build

@@ -28,8 +28,9 @@ does about it, and the bench or test in this repository that covers it. Rows mar
    * - The model and the transistors run as two free loops, which diverge within tens of clocks, so a perfect model
        misses 10 % at 9 % of points.
      - serious
-     - The model's loop filter is to be driven by the transistor run's own u and v.
-     - later: modulator_sine (row model_match)
+     - modulator_sine drives the model's loop filter with the run's own u, read at PH1E's fall where Cs1 holds it,
+       and its own v, from the transistors' held states at clock 17.
+     - modulator_sine (row model_match); tests/test_post.py
    * - Comparator gates and kickback move the thresholds: k falls from 0.15 to 0.13 and the floating summer node
        drops more than a decoupled tap, so x1 reaches 39 % to 40 % of full scale.
      - serious
@@ -38,14 +39,14 @@ does about it, and the bench or test in this repository that covers it. Rows mar
      - thresholds (no row); rows int1_peak and comparator_offset
    * - Offsets at the 12 mV limit and OTA1 noise with 0.7 pF of load leave 66.3 dB to 66.7 dB of SNDR against 66 dB.
      - serious
-     - OTA1 carries an explicit 1 pF load a side; the model is to run three fixed-seed mismatch samples per corner
-       with each sample's thresholds and DAC units.
-     - later: model (row sndr)
+     - OTA1 carries an explicit 1 pF load a side; the model runs three fixed-seed mismatch samples per corner and
+       speed with each sample's thresholds and DAC units.
+     - model (row sndr)
    * - A 66 dB transistor SNDR over 1024 clocks fails an ideal loop for many input phases (69.5 dB +- 2 dB).
      - serious
      - The transistor row is a conversion check at 60 dB over 1024 clocks; the 66 dB figure stays on the model
        over 2^16 clocks.
-     - sndr_tt (row main_sndr_tt); later: model (row sndr)
+     - sndr_tt (row main_sndr_tt); model (row sndr)
    * - The first integrator's phase margin was budgeted with its PH1 load; in PH2 the feedback factor and crossover
        rise, and the margin falls to 43 to 56 degrees at ff_cold.
      - serious
@@ -61,12 +62,12 @@ does about it, and the bench or test in this repository that covers it. Rows mar
      - startup (row startup)
    * - About 7,300 whole-circuit clock-runs at 1 s a clock take half of a 30-minute CI.
      - minor
-     - model_match is to share modulator_sine's run; seconds per clock are measured and recorded.
+     - model_match shares modulator_sine's run; seconds per clock are measured and recorded.
      - doc/design_notes.md (CPU per clock and CI time)
    * - The kit's MIM mismatch is about 0.155 % per 62.5 fF unit, above the 0.1 % the specification assumes.
      - minor
-     - The model is to use each sample's measured units, at least 0.1 %.
-     - later: model (row sndr)
+     - The model uses each sample's measured units, raised to 0.1 % by a fixed-seed draw where they spread less.
+     - model (row sndr); tests/test_model_bench.py
    * - The fast settling row passes an integrator that needs 55 ns, because the settled value is taken from the
        frozen output at PH2's normal end.
      - serious
@@ -117,7 +118,7 @@ does about it, and the bench or test in this repository that covers it. Rows mar
    * - Comparator offset of 8.2 mV at an effective k of 0.093 is 88 mV on the loop scale.
      - serious
      - A preamplifier with output offset storage ahead of each StrongARM, auto-zeroed in PH2.
-     - comparator (row comparator_offset); make mismatch (thresholds, ten samples: sigma 13.2 to 19.8 mV on the loop scale); later: model (row sndr)
+     - comparator (row comparator_offset); make mismatch (thresholds, ten samples: sigma 13.2 to 19.8 mV on the loop scale); model (row sndr)
    * - The loops bench found no crossing at ss_cold fast.
      - serious
      - The operating point diverged from zero and ngspice fell back to a short transient. The bench now starts it at
@@ -140,7 +141,7 @@ does about it, and the bench or test in this repository that covers it. Rows mar
        57 mV of loop-scale threshold sigma.
      - serious
      - Output offset storage, loop-scale sigma at most 20 mV and tap error at most 2 mV.
-     - make mismatch (thresholds, ten samples); later: model (row sndr, three samples)
+     - make mismatch (thresholds, ten samples); model (row sndr, three samples)
    * - A 4 mV offset by device area puts about 300 fF of gates on each summer node and lowers k to about 0.05.
      - serious
      - Input pairs of 1u/0.3u behind the offset storage; the summing node carries about 44 fF of parasitics and
@@ -158,7 +159,7 @@ does about it, and the bench or test in this repository that covers it. Rows mar
    * - At -2 dBFS x2 reaches 0.6 to 0.93 V with threshold errors; the 76 dB range sits at the ideal limit.
      - minor
      - Stretch rows gate nothing and are printed.
-     - later: model (rows peak_sndr, dynamic_range)
+     - model (rows peak_sndr, dynamic_range)
    * - At quarter scale every other decision starts from almost no overdrive.
      - minor
      - The comparator bench prints the decision time at 0.1 mV, held to 1.5 ns at every corner.
@@ -235,3 +236,20 @@ does about it, and the bench or test in this repository that covers it. Rows mar
      - serious
      - No rerun; the SEL check is printed by every whole-circuit bench, sndr_tt too.
      - rows sel_hold_dc and sel_hold_sine; sndr_tt
+   * - The plan refers OTA1's output noise at the end of PH2 to the input through b1, which counts it about 20 times
+       too high; the charge that the integrator keeps is Cs1 times the voltage across Cs1 when PH2 ends.
+     - minor
+     - The integrators deck reads the noise across Cs1 and Cs2 at the end of each phase from .noise, and the model
+       takes that as the input-referred noise (263 uV at tt, fast).
+     - integrators (in model); tests/test_model_bench.py
+   * - A bias slip that lowers OTA1's A0 to 750 or 870 moves the model's SNDR by under 0.1 dB, so no planted
+       bias slip can show that the model sees the circuit.
+     - minor
+     - The model also takes b1 from the int1_step step, and the planted slip leaves Ci1 at the first cut's 8 units
+       (b1 = 1/2), which reads 64.3 dB at tt, fast.
+     - model (row sndr) and the planted slip int1_ci_first_cut
+   * - The kit's sg13_lv_pmos card gives a PMOS switch with no voltage across it 1.85 times its channel's thermal
+       noise.
+     - minor
+     - None: the model takes the kit's figure, which overstates the transmission gates' and DAC switches' kT/C.
+     - integrators (in model)

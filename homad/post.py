@@ -42,6 +42,14 @@ def phase_after(edges, instants, name):
     return edges[index]
 
 
+def phase_before(edges, instants, period, name):
+    """Last edge of a phase within a period before each instant."""
+    index = np.searchsorted(edges, instants, side="right") - 1
+    if index.size and (index.min() < 0 or np.any(instants - edges[np.maximum(index, 0)] > period)):
+        raise MeasurementError(f"no {name} within a period before an instant")
+    return edges[index]
+
+
 def loop_checks(table, vdd, clocks, first, settled):
     """SEL against DOUT in each PH2, and how far each decision lay from its nominal interval."""
     time = table["time"]
@@ -98,7 +106,8 @@ def modulator_dc(folder, vdd, period):
     return figures
 
 
-def int1_step(folder, vdd, period):
+def step_window(folder, vdd):
+    """x1 record of int1_step, the stretched PH2's start and end, and the normal PH2 length."""
     table = read_table(Path(folder) / "int1_step.txt", ["time", "clk", "ph2", "ph2e", "x1"])
     time, x1 = table["time"], table["x1"]
     first = crossings(time, table["clk"], vdd / 2, rising=True)
@@ -118,12 +127,27 @@ def int1_step(folder, vdd, period):
     if lengths[-1] < 2 * normal:
         raise MeasurementError("the measured PH2 is not stretched")
     start = pairs[-1][0]
-    end = early[early > start][0] - 1e-9
+    ends = early[early > start]
+    if ends.size == 0:
+        raise MeasurementError("the stretched PH2 has no end")
+    return time, x1, start, ends[0] - 1e-9, normal
+
+
+def settle_error(folder, vdd):
+    """The settled step and the share of it still missing at the normal PH2 length (positive for an overshoot)."""
+    time, x1, start, end, normal = step_window(folder, vdd)
     before = np.interp(start, time, x1)
     final = np.interp(end, time, x1)
-    step = final - before
+    if abs(final - before) < 0.05:
+        raise MeasurementError(f"the step is {final - before:.3g} V, about 0.4 V expected")
+    return final - before, (np.interp(start + normal, time, x1) - final) / (final - before)
+
+
+def int1_step(folder, vdd, period):
+    time, x1, start, end, normal = step_window(folder, vdd)
+    step = np.interp(end, time, x1) - np.interp(start, time, x1)
     settle = metrics.settle_time(time, x1, start, end, step, 1e-3)
-    error = (np.interp(start + normal, time, x1) - final) / step
+    _, error = settle_error(folder, vdd)
     return {"settle_ns": settle * 1e9, "step_v": step, "settle_error_pct": error * 100, "ph2_ns": normal * 1e9}
 
 

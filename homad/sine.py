@@ -3,13 +3,12 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import metrics, post
-from .waveform import MeasurementError, read_table
+from . import deck, metrics, model, model_bench, post
+from .waveform import MeasurementError, crossings, read_table, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCKS = 256
@@ -26,7 +25,7 @@ vinn innsrc 0 sin({{vcm}} -0.2 {{fin}})
 rinn innsrc inn 1k
 
 .save v(clk) v(inp) v(inn) v(dout0) v(dout1) v(dout2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.save v(xdut.ph1) v(xdut.ph2) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
+.save v(xdut.ph1) v(xdut.ph1e) v(xdut.ph2) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 .tran {{tstep}} {{{stop}*tclk}} 0 {{tmaxstep}} uic
 
 .control
@@ -45,42 +44,22 @@ let dout2 = v(dout2)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 let ph1 = v(xdut.ph1)
+let ph1e = v(xdut.ph1e)
 let ph2 = v(xdut.ph2)
 let sel0 = v(xdut.sel0)
 let sel1 = v(xdut.sel1)
 let sel2 = v(xdut.sel2)
 let sel3 = v(xdut.sel3)
-wrdata modulator_sine.txt clk dout0 dout1 dout2 u x1 x2 ph1 ph2 sel0 sel1 sel2 sel3
+wrdata modulator_sine.txt clk dout0 dout1 dout2 u x1 x2 ph1 ph1e ph2 sel0 sel1 sel2 sel3
 .endc
 """
 
 
-def expand(path, folder):
-    """Inline the project files that a deck includes, with $ROOT resolved and the logic linked into folder."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            lines += expand((Path(path).parent / match[1]).resolve(), folder)
-            continue
-        if "$ROOT" in line:
-            # ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck
-            target = re.search(r'"\$ROOT/([^"]+)"', line)
-            if target:
-                link = folder / Path(target[1]).name
-                link.unlink(missing_ok=True)
-                link.symlink_to(ROOT / target[1])
-                line = line.replace(target[0], f'"./{link.name}"')
-            line = line.replace("$ROOT", str(ROOT))
-        lines.append(line)
-    return lines
-
-
 def simulate(folder, header, netlist, speed):
-    deck = ["* HOMAD band-edge sine", f'.include "{header}"', f'.include "{netlist}"', f".param speed={speed}"]
-    deck += expand(ROOT / "benches" / "homad_fixture.spice", folder)
-    deck += BENCH.format(stop=CLOCKS + 1.2).splitlines() + [".end"]
-    (folder / "modulator_sine.sp").write_text("\n".join(deck) + "\n")
+    lines = ["* HOMAD band-edge sine", f'.include "{header}"', f'.include "{netlist}"', f".param speed={speed}"]
+    lines += deck.expand(ROOT / "benches" / "homad_fixture.spice", folder)
+    lines += BENCH.format(stop=CLOCKS + 1.2).splitlines() + [".end"]
+    (folder / "modulator_sine.sp").write_text("\n".join(lines) + "\n")
     print("running the modulator for", CLOCKS + 1, "clocks", flush=True)
     with open(folder / "modulator_sine.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "modulator_sine.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -103,19 +82,44 @@ def measure(folder, vdd, period):
     return figures
 
 
+def model_match(folder, vdd, period, parameters):
+    """The model's loop filter driven by the run's own u and v, against the transistors' held x1.
+
+    u is read where Cs1 holds it, at PH1E's fall, because the pins are kicked at PH1's fall. Both loops start from
+    the transistors' held x1 and x2 at clock FIRST and are compared over clocks FIRST to CLOCKS."""
+    table = read_table(folder / "modulator_sine.txt",
+                       ["time", "clk", "dout0", "dout1", "dout2", "ph1e"] + post.LOOP_COLUMNS)
+    time = table["time"]
+    held, ends = post.held_x1(table, vdd, period, CLOCKS)
+    sampled = post.phase_before(crossings(time, table["ph1e"], vdd / 2, rising=False), ends, period, "PH1E fall")
+    u = sample(time, table["u"], sampled)
+    x2 = sample(time, table["x2"], ends)
+    v = metrics.levels(post.output_codes(table, vdd, CLOCKS))
+    start = FIRST - 1
+    filtered = model.loop_filter(u[start:], v[start:], parameters, (held[start], x2[start]))
+    transistors = np.sqrt(np.mean(held[start:] ** 2))
+    modelled = np.sqrt(np.mean(filtered ** 2))
+    if transistors <= 0:
+        raise MeasurementError("the transistors' held x1 is zero throughout")
+    return {"int1_rms_model_v": modelled, "rms_error_pct": abs(modelled - transistors) / transistors * 100}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     speed = float(os.environ["SIGNOFF_SPEED"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], speed)
-    figures = measure(folder, vdd, 100e-9 if speed > 0.5 else 400e-9)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    period = 100e-9 if speed > 0.5 else 400e-9
+    simulate(folder, header, netlist, speed)
+    figures = measure(folder, vdd, period)
+
+    # drive the model's loop filter with the gains and settling of this corner
+    gain1, gain2, _ = model_bench.measure_integrators(folder, header, netlist)
+    ratio1, settle1 = model_bench.measure_step(folder, header, netlist, vdd, gain1[0])
+    parameters = model.Parameters(ratio1=ratio1, gain1=tuple(gain1), gain2=tuple(gain2), settle1=settle1)
+    figures.update(model_match(folder, vdd, period, parameters))
+    deck.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"modulator_sine: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command(main, "modulator_sine")

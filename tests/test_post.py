@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from homad import metrics, post, sine
+from homad import deck, metrics, model, post, sine
 from homad.waveform import MeasurementError
 
 VDD = 1.2
@@ -183,6 +183,28 @@ def test_int1_step_settling_of_a_known_time_constant(tmp_path):
     assert figures["settle_error_pct"] == pytest.approx(-100 * np.exp(-44e-9 / tau), rel=0.02)
 
 
+def test_settle_error_of_one_and_two_time_constants(tmp_path):
+    time = np.arange(0, 6 * PERIOD, 0.02e-9)
+    ph2, ph2e, start = phases(time, stretched=True)
+    after = np.clip(time - start, 0, None)
+    for tau, second in ((5e-9, 0.0), (10e-9, 0.0), (5e-9, 0.5)):
+        x1 = -0.2 + 0.4 * (1 - (1 + second) * np.exp(-after / tau)) + 0.4 * second * np.exp(-2 * after / tau)
+        write(tmp_path / "int1_step.txt", {"time": time, "clk": clock_wave(time), "ph2": ph2, "ph2e": ph2e, "x1": x1})
+        missing = -(1 + second) * np.exp(-44e-9 / tau) + second * np.exp(-88e-9 / tau)
+        step, error = post.settle_error(tmp_path, VDD)
+        assert step == pytest.approx(0.4, rel=1e-3)
+        assert error == pytest.approx(missing, rel=0.02)
+
+
+def test_settle_error_refuses_a_missing_step(tmp_path):
+    time = np.arange(0, 6 * PERIOD, 0.05e-9)
+    ph2, ph2e, start = phases(time, stretched=True)
+    write(tmp_path / "int1_step.txt", {"time": time, "clk": clock_wave(time), "ph2": ph2, "ph2e": ph2e,
+                                       "x1": np.zeros_like(time)})
+    with pytest.raises(MeasurementError, match="step"):
+        post.settle_error(tmp_path, VDD)
+
+
 def test_int1_step_refuses_an_unstretched_phase(tmp_path):
     time = np.arange(0, 6 * PERIOD, 0.05e-9)
     ph2, ph2e, start = phases(time, stretched=False)
@@ -267,26 +289,78 @@ def test_sine_peak_reads_x1_at_the_end_of_ph1(tmp_path):
     assert figures["int1_glitch_pct"] == pytest.approx(37.5, rel=1e-3)
 
 
-def test_expand_inlines_includes_and_links_the_logic(tmp_path):
+def test_expand_inlines_includes_and_links_the_logic(tmp_path, monkeypatch):
     project = tmp_path / "project"
     (project / "netlist").mkdir(parents=True)
     (project / "benches").mkdir()
     (project / "netlist" / "logic.spice").write_text('.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa.vvp"]\n')
-    (project / "benches" / "fixture.spice").write_text("* fixture\n.include ../netlist/logic.spice\nr1 a b 1k\n")
+    (project / "netlist" / "root.spice").write_text("r2 c d 2k\n")
+    (project / "benches" / "fixture.spice").write_text("* fixture\n.include ../netlist/logic.spice\nr1 a b 1k\n"
+                                                      ".include netlist/root.spice\n")
     run = tmp_path / "run"
     run.mkdir()
-    saved = sine.ROOT
-    sine.ROOT = project
-    try:
-        lines = sine.expand(project / "benches" / "fixture.spice", run)
-    finally:
-        sine.ROOT = saved
-    assert lines == ["* fixture", '.model logic d_cosim simulation="ivlng" sim_args=["./dwa.vvp"]', "r1 a b 1k"]
+    monkeypatch.setattr(deck, "ROOT", project)
+    lines = deck.expand(project / "benches" / "fixture.spice", run)
+    assert lines == ["* fixture", '.model logic d_cosim simulation="ivlng" sim_args=["./dwa.vvp"]', "r1 a b 1k",
+                     "r2 c d 2k"]
     assert (run / "dwa.vvp").is_symlink()
     assert (run / "dwa.vvp").resolve() == (project / "build" / "rtl" / "dwa.vvp").resolve()
 
 
 def test_expand_refuses_a_missing_include(tmp_path):
     (tmp_path / "deck.spice").write_text(".include absent.spice\n")
-    with pytest.raises(FileNotFoundError):
-        sine.expand(tmp_path / "deck.spice", tmp_path)
+    with pytest.raises(MeasurementError):
+        deck.expand(tmp_path / "deck.spice", tmp_path)
+
+
+def sine_record(path, scale=1.0, kick=0.0):
+    # the ideal loop's u, codes and held states laid out as the modulator_sine bench writes them
+    clocks = 260
+    u = model.sine(-6, clocks, 4)
+    codes, held1, held2 = model.run(u)
+    time = np.arange(0, (clocks + 0.5) * PERIOD, PERIOD / 200)
+    position = time / PERIOD
+    loop = loop_waves(time, codes)
+    ph1e = np.where((position % 1 > 0.53) & (position % 1 < 0.97) & (time > 0.6 * PERIOD), VDD, 0.0)
+
+    # each value holds from the clock's PH2 to just past its PH1 fall; u is kicked after PH1E's fall
+    index = np.clip(np.floor(position + 0.47).astype(int) - 1, 0, clocks - 1)
+    inputs = u[index] + kick * ((position % 1 > 0.985) | (position % 1 < 0.01))
+    loop.update({"u": inputs, "x1": scale * held1[index], "x2": held2[index]})
+    write(path / "modulator_sine.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, codes),
+                                       "ph1e": ph1e, **loop})
+
+
+def test_model_match_reads_zero_for_the_loop_itself(tmp_path):
+    sine_record(tmp_path, kick=0.16)
+    figures = sine.model_match(tmp_path, VDD, PERIOD, model.Parameters())
+    assert figures["rms_error_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_model_match_sees_more_or_less_swing(tmp_path):
+    # the model starts from the scaled state at clock 17 and then adds the loop's own steps
+    _, held1, _ = model.run(model.sine(-6, 260, 4))
+    ideal = held1[16:256]
+    for scale in (1.1, 0.9, 2.0):
+        sine_record(tmp_path, scale=scale)
+        modelled = np.sqrt(np.mean((ideal + (scale - 1) * ideal[0]) ** 2))
+        expected = abs(modelled - scale * np.sqrt(np.mean(ideal ** 2))) / (scale * np.sqrt(np.mean(ideal ** 2))) * 100
+        assert expected > 5
+        assert sine.model_match(tmp_path, VDD, PERIOD, model.Parameters())["rms_error_pct"] == pytest.approx(expected)
+
+
+def test_model_match_needs_the_ph1e_record(tmp_path):
+    time = np.arange(0, 20 * PERIOD, PERIOD / 50)
+    write(tmp_path / "modulator_sine.txt", {"time": time, "clk": clock_wave(time), **dout_waves(time, [2] * 20),
+                                           **loop_waves(time, [2] * 20)})
+    with pytest.raises(MeasurementError, match="ph1e"):
+        sine.model_match(tmp_path, VDD, PERIOD, model.Parameters())
+
+
+def test_phase_before_takes_the_last_edge_within_a_period():
+    edges = np.array([0.9, 1.9, 2.9])
+    assert list(post.phase_before(edges, np.array([1.0, 2.0, 3.0]), 1.0, "PH1E")) == [0.9, 1.9, 2.9]
+    with pytest.raises(MeasurementError):
+        post.phase_before(edges, np.array([0.5]), 1.0, "PH1E")
+    with pytest.raises(MeasurementError):
+        post.phase_before(edges, np.array([5.0]), 1.0, "PH1E")

@@ -720,3 +720,57 @@ cores. A second `bash .ci/run` on a clean clone of commit d555bd5, which changes
 reasons, ended exit 0 in 3503 s (58 minutes) with the machine otherwise idle, both configurations SIGNOFF OPEN, with
 the same figures and the same iteration counts. A clock then cost 3.6 to 4.6 CPU-s with eight runs sharing the
 cores. The last band-edge sine run starts after the others and runs on alone for about ten minutes at the end.
+
+## Error model and its block benches
+
+The model (homad/model.py) runs the loop's difference equations clock by clock. Each integrator settles to the
+output that its charge balance gives with the OTA's large-signal gain A = A0 (1 + a1 vo + a2 vo^2) evaluated at that
+output, the first integrator's step is scaled by its settling error at the normal PH2 length, the quantizer compares
+y = u + 6 x1 + 1.5 x2 with the four measured thresholds, and the DAC adds the four element capacitances that data-weighted
+averaging selects. Seeded white noise enters at the first integrator's input and at x2. One record of 2^16 clocks
+takes 14 ms of CPU after a JIT compile of about 2 s (numba, this machine).
+
+The model bench (homad/model_bench.py) runs four block decks at the corner and mismatch sample of its run:
+
+| deck | gives the model |
+|---|---|
+| integrators | both integrators held in PH2: each OTA's small-signal gain at nine outputs from -0.4 V to +0.4 V, whose inverse is integrated to the large-signal gain and fitted over +-0.3 V; the noise across Cs1 and Cs2 at the end of each phase |
+| int1_step | b1 from the settled 0.4 V step (u - v = 1.2 V), and the settling error at the normal PH2 length |
+| thresholds | the four loop-scale thresholds, with 12 steps a window (10 mV) in place of 40 |
+| dac_units | the eight unit capacitances of the sample; a spread of the four elements under 0.1 % is brought to 0.1 % by a fixed-seed draw |
+
+At ss_hot, fast, one sample took 18 s, 54 s, 53 s and 1 s for the four decks and about 5 s for the model, run
+alone (`signoff sim` of bench model, circuit of commit dae319e, schematic), so the 24 runs of the sndr row cost about
+50 CPU-minutes, and as many again for the planted slip below.
+
+The noise figure is the rms differential voltage across each integrator's sampling capacitor when a phase ends,
+because that charge is what the integrator keeps: the error left in x1 is b1 times it, which refers to the input as
+the voltage itself. In PH2 the voltage across Cs1 carries the OTA's noise at the summing node (about beta times its
+output noise, beta = Ci1 / (Ci1 + Cs1 + Cp)) and the DAC switches' noise. The plan's budget divided OTA1's output noise
+by b1 instead, which overstates it by about (1 / (beta b1))^2, some 20 times. At tt, fast, the deck reads 181 uV in
+PH1 (2 kT / Cs1 is 182 uV) and 191 uV in PH2, so 263 uV at the input, 2.2e-9 V^2 in the band. Three things in the kit
+and the bench shape these figures. The kit's sg13_lv_pmos card has fnto = 1.85, so a PMOS switch with no voltage
+across it makes 1.85 times the thermal noise of its channel, and the transmission gates and the DAC's PMOS switches
+count that way here. The input is fed through the bench's own 1 kOhm, noisy, because a noiseless 1 kOhm takes a share
+of the sampling bandwidth without noise and read 145 uV. The servos that hold the summing nodes are noiseless 1 GOhm
+resistors, and below their pole the input pair's gate-current noise integrates on Ci against them (about 40 % of
+OTA1's output noise power at tt, fast), which the clocked circuit never does, so the noise is integrated from 10 kHz.
+
+## Model against the transistors
+
+modulator_sine drives the model's loop filter with its own u and v, starting from the transistors' held x1 and x2 at
+clock 17, and compares the RMS of held x1 over clocks 17 to 256. u must be read where Cs1 holds it, at PH1E's fall.
+On the band-edge sine record of the CI run of commit d555bd5 at tt, fast, the step x1[k+1] - x1[k] fitted against
+u[k] and v[k] left 0.55 mV rms with u read at PH1's fall and 31 uV with u read 1 ns earlier, because the pins are
+kicked at PH1's fall. Read that way, with the gain curve of the integrators deck and b1 = 1/3, the RMS figures agreed
+within 0.05 % to 0.9 % at tt fast and slow, ss_cold fast, ff_cold fast and ss_hot slow (a check on those records
+before the bench saved PH1E).
+
+## Planted slip that the model sees
+
+Ci1 left at the first cut's 8 units a side gives b1 = 1/2, where the summer weights x1 for 1/3. The model takes b1
+from the int1_step step (0.499) and reads 64.3 dB at tt, fast, sample 1 (`signoff sim` of bench model on a copy with
+tests/faults/int1_ci_first_cut.patch), against 66 dB. An OTA1 bias slip was tried first: its PMOS cascode bias on
+the top sources' net, or the two cascode biases swapped, lowered OTA1's A0 to 866 and 753, which costs the loop well
+under 0.1 dB. The model's SNDR falls by a few dB only for A0 near 20 (5.2 dB at A0 = 20 on both OTAs), so no bias
+slip short of a broken OTA moves the row.
