@@ -45,11 +45,14 @@ def run(name, body, folder, header, netlist):
     deck = [f"* HOMAD {name}", f'.include "{header}"', f'.include "{netlist}"'] + body
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
     print(f"running {name}", flush=True)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+    # keep ngspice's notes apart, because they can land in the middle of a line that the deck echoes
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", text) or "simulation interrupted" in text.lower():
-        raise MeasurementError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    both = text + "\n" + (folder / f"{name}.err").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", both) or "simulation interrupted" in both.lower():
+        raise MeasurementError(f"ngspice failed in {name}; see {folder / (name + '.log')} and {name}.err")
     return folder, text
 
 

@@ -18,9 +18,10 @@ STEP_DRIVE = 1.2
 # the specification's least DAC unit mismatch
 UNIT_SPREAD = 1e-3
 
-# The thresholds deck steps 12 clocks a window here in place of 40, 10 mV on the loop scale, to keep the
-# model's runs short; the midpoint rule then leaves about 3 mV rms, against a spread of about 20 mV.
-THRESHOLD_STEPS = [(r"^\.param nwin=\d+\s*$", ".param nwin=12")]
+# The thresholds deck runs here with windows of +-0.15 V in 20 steps of 15 mV on the loop scale, in place of +-0.06 V
+# in 40 steps: at slow speed a sample's outer threshold lay 0.1 V from its target, and the midpoint rule then leaves
+# about 4 mV rms against a spread of 20 mV or more.
+THRESHOLD_STEPS = [(r"^\.param nwin=\d+\s*$", ".param nwin=20"), (r"^\.param span=[\d.]+\s*$", ".param span=0.3")]
 
 
 def gain_curve(text):

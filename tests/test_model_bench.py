@@ -137,7 +137,7 @@ def test_bench_changes_must_each_match(tmp_path):
         deck.bench("thresholds", tmp_path, "header", "netlist", [(r"^\.param nowhere=1$", "")])
 
 
-def test_thresholds_run_with_fewer_steps(tmp_path, monkeypatch):
+def test_thresholds_run_with_wider_windows(tmp_path, monkeypatch):
     seen = {}
 
     def record(name, body, folder, header, netlist):
@@ -146,7 +146,8 @@ def test_thresholds_run_with_fewer_steps(tmp_path, monkeypatch):
 
     monkeypatch.setattr(deck, "run", record)
     assert list(model_bench.measure_thresholds(tmp_path, "h", "n")) == [-0.6, -0.2, 0.2, 0.6]
-    assert ".param nwin=12" in seen["body"] and ".param nwin=40" not in seen["body"]
+    assert ".param nwin=20" in seen["body"] and ".param nwin=40" not in seen["body"]
+    assert ".param span=0.3" in seen["body"] and ".param span=0.12" not in seen["body"]
 
 
 def test_a_command_bench_that_cannot_measure_exits_non_zero(capsys):
@@ -159,3 +160,17 @@ def test_a_command_bench_that_cannot_measure_exits_non_zero(capsys):
     assert "model: no figure" in capsys.readouterr().err
     deck.report({"sndr_db": 68.1234567})
     assert capsys.readouterr().out == "sndr_db = 68.1235\n"
+
+
+def test_deck_runs_read_the_echoed_lines_and_fail_on_an_error(tmp_path):
+    # ngspice writes its notes to another stream, so an echoed line stays whole in the deck's own log
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    body = ["r1 a 0 1k", "v1 a 0 1", ".control", "op", 'echo "curve 0.1 2000 0.1 2000"', ".endc", ".end"]
+    folder, text = deck.run("quiet", body, tmp_path, header, header)
+    assert "curve 0.1 2000 0.1 2000" in text.splitlines()
+    assert (folder / "quiet.err").is_file()
+
+    # a cell that no netlist defines makes ngspice report an error
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        deck.run("broken", ["x1 a 0 nosuchcell"] + body, tmp_path, header, header)

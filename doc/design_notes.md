@@ -774,3 +774,17 @@ tests/faults/int1_ci_first_cut.patch), against 66 dB. An OTA1 bias slip was trie
 the top sources' net, or the two cascode biases swapped, lowered OTA1's A0 to 866 and 753, which costs the loop well
 under 0.1 dB. The model's SNDR falls by a few dB only for A0 near 20 (5.2 dB at A0 = 20 on both OTAs), so no bias
 slip short of a broken OTA moves the row.
+
+## Model runs without a value (first CI run of the model)
+
+In the first CI run of the model bench (`bash .ci/run` on a clean clone of commit d17c48e), 3 of the 24 runs of the
+sndr row gave no value, so the row could not be judged and the run failed.
+
+- At ss_cold, slow, sample 1 the fourth comparator was already high at the start of its threshold window, 60 mV
+  under +0.6 V on the loop scale. At slow speed the outer thresholds spread further than at fast speed: the same
+  run read the fourth threshold at 0.50 V to 0.68 V over the slow samples and 0.54 V to 0.64 V over the fast ones,
+  and sample 1 read 0.50 V at ss_hot and ff_cold, slow. The model now runs the thresholds deck with windows of
+  +-0.15 V in 20 steps of 15 mV.
+- At ff_cold, slow, sample 3 and ss_cold, fast, sample 2 an echoed line of the gain curve was cut in two by
+  ngspice's note "Starting dynamic gmin stepping", which ngspice writes to its other output stream. The model's
+  decks now keep that stream in a file of its own, and both are searched for errors.
