@@ -766,7 +766,7 @@ kicked at PH1's fall. Read that way, with the gain curve of the integrators deck
 within 0.05 % to 0.9 % at tt fast and slow, ss_cold fast, ff_cold fast and ss_hot slow (a check on those records
 before the bench saved PH1E).
 
-## Planted slip that the model sees
+## Planted slips that the model sees
 
 Ci1 left at the first cut's 8 units a side gives b1 = 1/2, where the summer weights x1 for 1/3. The model takes b1
 from the int1_step step (0.499) and reads 64.3 dB at tt, fast, sample 1 (`signoff sim` of bench model on a copy with
@@ -774,6 +774,13 @@ tests/faults/int1_ci_first_cut.patch), against 66 dB. An OTA1 bias slip was trie
 the top sources' net, or the two cascode biases swapped, lowered OTA1's A0 to 866 and 753, which costs the loop well
 under 0.1 dB. The model's SNDR falls by a few dB only for A0 near 20 (5.2 dB at A0 = 20 on both OTAs), so no bias
 slip short of a broken OTA moves the row.
+
+A fault run gets the cores divided by the number of faults, one core here, so the sndr row's 24 model runs of that
+slip ran one after another and took about an hour in the first CI run of the model, which was stopped. That slip is
+therefore planted only at a release. In CI the model's slip is OTA1's load side doubled to 73u (8 pF a side in place
+of 2 pF), caught by int1_settle_fast: int1_step then settles in 55 to 84 ns at the four corners, fast, and its
+settling error at the normal PH2 length, which the model takes, grows from under 0.01 % to -0.3 % to -3.2 %
+(`signoff sim` of int1_step on a copy with tests/faults/int1_load_doubled.patch).
 
 ## Model runs without a value (first CI run of the model)
 
