@@ -145,11 +145,16 @@ def parameters_of_run(folder, header, netlist, vdd, seed):
     return parameters, record
 
 
+def run_seed(environment):
+    """The mismatch sample's seed; a run without mismatch has none and takes 1."""
+    return int(environment.get("SIGNOFF_SEED") or 1)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     speed = float(os.environ["SIGNOFF_SPEED"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = run_seed(os.environ)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     parameters, record = parameters_of_run(folder, header, netlist, vdd, seed)

@@ -174,3 +174,11 @@ def test_deck_runs_read_the_echoed_lines_and_fail_on_an_error(tmp_path):
     # a cell that no netlist defines makes ngspice report an error
     with pytest.raises(MeasurementError, match="ngspice failed"):
         deck.run("broken", ["x1 a 0 nosuchcell"] + body, tmp_path, header, header)
+
+
+def test_a_run_without_mismatch_takes_seed_one():
+    assert model_bench.run_seed({"SIGNOFF_SEED": ""}) == 1
+    assert model_bench.run_seed({}) == 1
+    assert model_bench.run_seed({"SIGNOFF_SEED": "3"}) == 3
+    with pytest.raises(ValueError):
+        model_bench.run_seed({"SIGNOFF_SEED": "x"})

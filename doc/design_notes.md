@@ -780,7 +780,8 @@ slip ran one after another and took about an hour in the first CI run of the mod
 therefore planted only at a release. In CI the model's slip is OTA1's load side doubled to 73u (8 pF a side in place
 of 2 pF), caught by int1_settle_fast: int1_step then settles in 55 to 84 ns at the four corners, fast, and its
 settling error at the normal PH2 length, which the model takes, grows from under 0.01 % to -0.3 % to -3.2 %
-(`signoff sim` of int1_step on a copy with tests/faults/int1_load_doubled.patch).
+(`signoff sim` of int1_step on a copy with tests/faults/int1_load_doubled.patch). At ss_hot, fast, without mismatch
+the model then reads 68.55 dB against 68.82 dB without the slip (`signoff sim` of bench model, `--samples 0`).
 
 ## Model runs without a value (first CI run of the model)
 
