@@ -253,3 +253,9 @@ does about it, and the bench or test in this repository that covers it. Rows mar
      - minor
      - None: the model takes the kit's figure, which overstates the transmission gates' and DAC switches' kT/C.
      - integrators (in model)
+   * - The dynamic range stretch figure (76 dB) lies above the ideal loop's 70.8 dB at OSR 32 with five levels, and
+       the peak SNDR stretch figure (72 dB) only 0.5 dB under the ideal loop's 72.5 dB.
+     - minor
+     - None in this loop: the stretch rows stay printed as missed (68.9 to 71.9 dB and 70.1 to 72.7 dB over the
+       corners and samples); reaching them needs a higher-order loop or more quantizer levels.
+     - model (rows peak_sndr and dynamic_range); `python3 -m homad.model`

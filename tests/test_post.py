@@ -196,20 +196,22 @@ def test_settle_error_of_one_and_two_time_constants(tmp_path):
         assert error == pytest.approx(missing, rel=0.02)
 
 
-def test_settle_error_refuses_a_missing_step(tmp_path):
+def write_flat_step(folder, stretched):
+    """An int1_step record whose x1 never moves."""
     time = np.arange(0, 6 * PERIOD, 0.05e-9)
-    ph2, ph2e, start = phases(time, stretched=True)
-    write(tmp_path / "int1_step.txt", {"time": time, "clk": clock_wave(time), "ph2": ph2, "ph2e": ph2e,
-                                       "x1": np.zeros_like(time)})
+    ph2, ph2e, _ = phases(time, stretched=stretched)
+    write(folder / "int1_step.txt", {"time": time, "clk": clock_wave(time), "ph2": ph2, "ph2e": ph2e,
+                                     "x1": np.zeros_like(time)})
+
+
+def test_settle_error_refuses_a_missing_step(tmp_path):
+    write_flat_step(tmp_path, stretched=True)
     with pytest.raises(MeasurementError, match="step"):
         post.settle_error(tmp_path, VDD)
 
 
 def test_int1_step_refuses_an_unstretched_phase(tmp_path):
-    time = np.arange(0, 6 * PERIOD, 0.05e-9)
-    ph2, ph2e, start = phases(time, stretched=False)
-    write(tmp_path / "int1_step.txt", {"time": time, "clk": clock_wave(time), "ph2": ph2, "ph2e": ph2e,
-                                       "x1": np.zeros_like(time)})
+    write_flat_step(tmp_path, stretched=False)
     with pytest.raises(MeasurementError, match="not stretched"):
         post.int1_step(tmp_path, VDD, PERIOD)
 

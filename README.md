@@ -55,14 +55,14 @@ meets the 1 ns from the decision at the kit's slow corner (bench dwa_flow).
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 92418c0 (2026-12-22), at the four
-corners and both speeds, with an empty home folder beside the locked limits. It took 69 minutes, with two sndr_tt
-runs on the same machine for most of it, and both configurations ended SIGNOFF OPEN. A second run on a clean clone of
-commit d555bd5, which changes only documents and the pending list's reasons, gave the same figures in 58 minutes
-(3503 s) with the machine otherwise idle. The modulator's rows are on
-schematics with estimated wire loads. The drawn first integrator's rows are on its extraction, with every other
-block of their bench on its schematic. Every whole-circuit run reached its end. The transistor SNDR comes from
-`make sndr` on the same circuit, outside CI. No model figures exist yet.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 5897e74 (2026-12-22), at the four
+corners and both speeds, with an empty home folder beside the locked limits. It ended exit 0 in 58 minutes (3500 s),
+with two `make sndr` runs at lower priority on the same machine, and both configurations ended SIGNOFF OPEN. The
+modulator's rows are on schematics with estimated wire loads, and the model's rows on the error model with every
+parameter taken from block benches of the schematics at the same corner, speed and mismatch sample. The drawn first
+integrator's rows are on its extraction, with every other block of their bench on its schematic. Every
+whole-circuit run reached its end. The transistor SNDR comes from `make sndr`, outside CI. doc/datasheet.md gives
+the figures at every corner and speed.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -93,11 +93,18 @@ block of their bench on its schematic. Every whole-circuit run reached its end. 
 | pointer logic, route violations | 0 | 0 | stock flow | routed | met |
 | pointer logic, setup slack, slow and fast, 5 % derate | at least 0 ns | 0.154 ns | slow | routed | met |
 | pointer logic, hold slack, slow and fast, 5 % derate | at least 0 ns | 47.2 ns | fast | routed | met |
+| SNDR at -6 dBFS, 2^16 clocks, DAC mismatch, 3 samples | at least 66 dB | 67.5 dB | ss_cold, fast, sample 1 | model | met |
+| model against transistors, held x1 RMS, 256 clocks | at most 10 % | 0.87 % | ff_cold, fast | model and schematic | met |
+| peak SNDR at -2 dBFS, 3 samples | at least 72 dB (stretch) | 68.9 dB | tt, slow, sample 1 | model | missed (stretch; 68.9 to 71.9 dB) |
+| dynamic range, 3 samples | at least 76 dB (stretch) | 70.1 dB | ss_hot, fast, sample 1 | model | missed (stretch; the ideal loop reads 70.8 dB) |
 
 The drawn first integrator has no DRC error and matches its netlists in LVS. The planted slips are caught in the
 same run: both PMOS cascode gates of the OTA on the top sources' bias (ota_gain), the pointer advanced by the live
-comparator code (dwa_bench), a delay in the pointer logic's input bridge (dwa_close_edges, 14 errors at every point)
-and a Ci unit of the capacitor array typed as the other side's net (LVS). The open rows and their reasons are in
+comparator code (dwa_bench), a delay in the pointer logic's input bridge (dwa_close_edges, 14 errors at every point),
+OTA1's load doubled (int1_settle_fast; it also moves the settling error that the model takes) and a Ci unit of the
+capacitor array typed as the other side's net (LVS). A fifth slip of the modulator, Ci1 left at the first cut's
+value (the model's sndr row, 64.3 dB at tt, fast), is planted only at a release (`signoff run --release`): its 24
+model runs get one core in a fault run and take about an hour. The open rows and their reasons are in
 `signoff/pending`, and the cost of a clock is in doc/design_notes.md.
 
 The transistor SNDR over the full record (`make sndr`, 1041 clocks, clocks 17 to 1040) reads 69.4 dB at fast speed and
@@ -138,8 +145,10 @@ HOMAD needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its
 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`).
 
-Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks (1,249 CPU-s with the
-machine loaded as in CI), and plot its output spectrum to `build/demo/spectrum.png`:
+Run the modulator at typical, fast speed, with a -6 dBFS sine at the band edge for 257 clocks, compare its first
+integrator with the model driven by the same input and output (row model_match), and plot its output spectrum to
+`build/demo/spectrum.png`. The transient alone took 909 CPU-s in the CI run of commit 5897e74, eight runs sharing the
+cores; the integrators and int1_step decks that give the model its parameters run ahead of it.
 
     make demo
 
@@ -160,8 +169,12 @@ Three longer runs are made by hand and never in CI, and their results are record
 | `make crossings` | each block bench at the crossing corners (slow and cold, fast and hot at 1.08 V, passives against transistors), written to doc/crossings.md |
 | `make mismatch` | ten mismatch samples of the thresholds bench and three of modulator_dc at tt (configuration mismatch/homad.toml) |
 
+`make datasheet` draws the datasheet's plots into doc/datasheet/ from a sign-off run's model and modulator_sine
+runs and a `make sndr` run (variables SIGNOFF_RUN, TYPICAL, WORST and SNDR_DIR name them); it runs the model again
+with the parameters those runs wrote.
+
 `python3 -m homad.model` prints the ideal loop's figures for the record of sndr_tt, which the transistor figures are
-read against.
+read against, and the ideal loop's SNDR, peak SNDR and dynamic range over 2^16 clocks.
 
 ## Layout of the repository
 
@@ -171,9 +184,9 @@ read against.
 | netlist/ | the levels above the leaves, in SPICE: integrators, quantizer, pointer bridges and the modulator |
 | rtl/ | the data-weighted-averaging pointer in SystemVerilog |
 | benches/ | ngspice testbenches, one per bench of the sign-off |
-| homad/ | Python measurements and the command benches |
+| homad/ | Python measurements, the error model, the command benches and the datasheet's plots |
 | tests/ | tests of the measurements |
 | signoff/ | the sign-off configurations (the modulator, and the drawn first integrator's DRC, LVS and settling), the locked limits and the pending list |
 | layout/ | the first integrator's Magic script (`make layout`, which `make all` runs) and the script that draws its picture |
 | crossings/, mismatch/ | configurations of the runs made by hand |
-| doc/ | design review, design notes, crossing runs and the layout picture |
+| doc/ | datasheet with its plots, design review, design notes, crossing runs and the layout picture |

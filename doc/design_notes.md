@@ -796,3 +796,27 @@ sndr row gave no value, so the row could not be judged and the run failed.
 - At ff_cold, slow, sample 3 and ss_cold, fast, sample 2 an echoed line of the gain curve was cut in two by
   ngspice's note "Starting dynamic gmin stepping", which ngspice writes to its other output stream. The model's
   decks now keep that stream in a file of its own, and both are searched for errors.
+
+## CI run of commit 5897e74
+
+`bash .ci/run` on a clean clone of commit 5897e74, with an empty home folder beside the locked limits, ended exit 0
+in 3500 s (58 minutes) on 8 cores, with the two `make sndr` runs of the same commit beside it at lower priority. The
+modulator's spec check took 2904 s and its four planted slips 571 s; the drawn integrator's checks ran beside them.
+Both configurations ended SIGNOFF OPEN. The only open row of the modulator is main_sndr_tt (stopped at 2 minutes).
+
+The model rows, three mismatch samples at each corner and speed: sndr 67.5 dB worst (ss_cold, fast, sample 1) and
+69.3 dB best; peak_sndr 68.9 to 71.9 dB and dynamic_range 70.1 to 72.7 dB, both stretch rows missed; model_match
+0.37 % (ss_hot, slow) to 0.87 % (ff_cold, fast). Every transistor row read as in the CI run of commit 92418c0. A clock
+of the whole-circuit benches cost 1,356 to 1,792 Newton iterations and 2.9 to 4.0 CPU-s (ngspice counters of
+startup, modulator_dc and modulator_sine over 80, 145 and 257 clocks).
+
+The ideal loop reads 69.8 dB at -6 dBFS, 72.5 dB at -2 dBFS and a dynamic range of 70.8 dB over 2^16 clocks
+(`python3 -m homad.model`). The dynamic range stretch figure of 76 dB is therefore out of this loop's reach at OSR
+32 with five levels whatever the blocks do; the peak SNDR figure of 72 dB is 0.5 dB under the ideal loop, and the
+blocks' noise (about 263 uV rms at the input at tt, fast) and the thresholds' spread take more than that.
+
+`make sndr` on commit 5897e74, beside that CI run at lower priority and then alone, read 69.4 dB at fast speed and
+75.1 dB at slow speed with the same iteration counts as on the circuit of commit 92418c0 (1,718 and 1,768 a clock)
+and 5.1 and 5.2 CPU-s a clock. `make datasheet` drew the datasheet's plots from that run and the CI run's model and
+modulator_sine runs (worst model sample: ss_cold, fast, sample 1). The model over 2^16 clocks at tt, fast reaches a
+held x1 of 19.9 % FS, against 16.0 % FS over the transistors' 240 clocks, and overloads at 0 dBFS (22.6 dB).
