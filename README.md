@@ -61,8 +61,9 @@ with two `make sndr` runs at lower priority on the same machine, and both config
 modulator's rows are on schematics with estimated wire loads, and the model's rows on the error model with every
 parameter taken from block benches of the schematics at the same corner, speed and mismatch sample. The drawn first
 integrator's rows are on its extraction, with every other block of their bench on its schematic. Every
-whole-circuit run reached its end. The transistor SNDR comes from `make sndr`, outside CI. doc/datasheet.md gives
-the figures at every corner and speed.
+whole-circuit run reached its end. The transistor SNDR comes from `make sndr`, outside CI. A second run on a clean
+clone of commit 302d978, which adds the datasheet and documents, gave the same figures in 65 minutes (3917 s) with
+the machine otherwise idle. doc/datasheet.md gives the figures at every corner and speed.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|

@@ -162,7 +162,7 @@ rows below it and the two 2 pF load capacitors on the right.
 
 | figures | run |
 |---|---|
-| conversion table, blocks, pointer logic, drawn integrator | `bash .ci/run` on a clean clone of commit 5897e74, 2026-12-22, which runs `signoff run` on signoff/homad.toml and signoff/integrator1.toml |
+| conversion table, blocks, pointer logic, drawn integrator | `bash .ci/run` on a clean clone of commit 5897e74, 2026-12-22, which runs `signoff run` on signoff/homad.toml and signoff/integrator1.toml; a run on a clean clone of commit 302d978 gave every figure the same |
 | transistor SNDR at tt | `make sndr` on commit 5897e74 |
 | plots | `make datasheet` with SIGNOFF_RUN set to that CI run's build/signoff/homad, WORST=ss_cold_speed_1_sample_1 and SNDR_DIR set to a `make sndr` run of commit 5897e74 |
 | clock phases | `signoff sim signoff/homad.toml clkgen` at tt and ff_cold, both speeds, on commit 5897e74 |

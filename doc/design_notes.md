@@ -807,7 +807,7 @@ Both configurations ended SIGNOFF OPEN. The only open row of the modulator is ma
 The model rows, three mismatch samples at each corner and speed: sndr 67.5 dB worst (ss_cold, fast, sample 1) and
 69.3 dB best; peak_sndr 68.9 to 71.9 dB and dynamic_range 70.1 to 72.7 dB, both stretch rows missed; model_match
 0.37 % (ss_hot, slow) to 0.87 % (ff_cold, fast). Every transistor row read as in the CI run of commit 92418c0. A clock
-of the whole-circuit benches cost 1,356 to 1,792 Newton iterations and 2.9 to 4.0 CPU-s (ngspice counters of
+of the whole-circuit benches cost 1,356 to 1,791 Newton iterations and 2.9 to 4.0 CPU-s (ngspice counters of
 startup, modulator_dc and modulator_sine over 80, 145 and 257 clocks).
 
 The ideal loop reads 69.8 dB at -6 dBFS, 72.5 dB at -2 dBFS and a dynamic range of 70.8 dB over 2^16 clocks
@@ -820,3 +820,9 @@ blocks' noise (about 263 uV rms at the input at tt, fast) and the thresholds' sp
 and 5.1 and 5.2 CPU-s a clock. `make datasheet` drew the datasheet's plots from that run and the CI run's model and
 modulator_sine runs (worst model sample: ss_cold, fast, sample 1). The model over 2^16 clocks at tt, fast reaches a
 held x1 of 19.9 % FS, against 16.0 % FS over the transistors' 240 clocks, and overloads at 0 dBFS (22.6 dB).
+
+A second `bash .ci/run` on a clean clone of commit 302d978 (the datasheet, its plots and the documents of this run
+added), with the machine otherwise idle, ended exit 0 in 3917 s (65 minutes), both configurations SIGNOFF OPEN, with
+every figure of values.csv equal to the run of 5897e74 and the same iteration counts; the modulator's spec check
+took 3280 s and its planted slips 605 s, and a clock cost 3.3 to 4.5 CPU-s against 2.9 to 4.0 CPU-s in the earlier
+run. The cost of a CPU-second varies this much between runs on this machine with the same work.
