@@ -46,6 +46,9 @@ rsel1 sel1s selh 50
 vsel0 sel0s 0 0
 rsel0 sel0s sell 50
 
+* x1 carries only integrator1's own 2 pF load here, which is its whole load in PH2, when the noise across Cs1 is
+* kept: the second integrator's Cs2 and the summer's C1 take x1 only while PH2 is low, when OTA1 holds and Cs1 sits
+* on the input, and a capacitive load does not change the DC gain curve.
 * first integrator input at VCM through the bench's 1 kOhm, which shares the sampled kT/C with the switches
 * The second integrator's input comes from OTA1's output, whose own noise is counted in the first integrator, so
 * it is driven through a noiseless resistor.

@@ -104,12 +104,13 @@ same run: both PMOS cascode gates of the OTA on the top sources' bias (ota_gain)
 comparator code (dwa_bench), a delay in the pointer logic's input bridge (dwa_close_edges, 14 errors at every point),
 OTA1's load doubled (int1_settle_fast; it also moves the settling error that the model takes) and a Ci unit of the
 capacitor array typed as the other side's net (LVS). A fifth slip of the modulator, Ci1 left at the first cut's
-value (the model's sndr row, 64.3 dB at tt, fast), is planted only at a release (`signoff run --release`): its 24
+value (the model's sndr row, 64.3 dB at tt, fast, sample 1: `signoff sim` of bench model on a copy with the slip,
+schematic block parameters), is planted only at a release (`signoff run --release`): its 24
 model runs get one core in a fault run and take about an hour. The open rows and their reasons are in
 `signoff/pending`, and the cost of a clock is in doc/design_notes.md.
 
-The transistor SNDR over the full record (`make sndr`, 1041 clocks, clocks 17 to 1040) reads 69.4 dB at fast speed and
-75.1 dB at slow speed, with SEL steady in every clock, against 66.5 dB for the ideal loop on the same record. Over 1024
+The transistor SNDR over the full record (`make sndr` on commit 5897e74, schematic, 1041 clocks, clocks 17 to 1040)
+reads 69.4 dB at fast speed and 75.1 dB at slow speed, with SEL steady in every clock, against 66.5 dB for the ideal loop on the same record. Over 1024
 clocks the estimator spreads by about 2 dB with the input's phase, so these say that the loop converts. The
 specification's 66 dB is held by the model over 2^16 clocks.
 
@@ -121,7 +122,8 @@ frequency.
 
 ![First integrator, drawn](doc/integrator1_layout.png)
 
-The first integrator as drawn by layout/integrator1.tcl (105.5 um by 207.9 um, 0.0219 mm^2): the Cs1 and Ci1 array
+The first integrator as drawn by layout/integrator1.tcl (105.5 um by 207.9 um, 0.0219 mm^2, the area that the CI
+run's check of the drawn integrator printed): the Cs1 and Ci1 array
 with its dummy ring at the top, the OTA rows below it and the two 2 pF load capacitors on the right. It has no DRC
 error, and LVS matches it against its netlists without their estimated wire loads. The picture is drawn by
 `$PYTHON_EXE layout/plot_layout.py build/gds/integrator1.gds doc/integrator1_layout.png`.
