@@ -69,7 +69,7 @@ the machine otherwise idle. doc/datasheet.md gives the figures at every corner a
 |---|---|---|---|---|---|
 | OTA DC gain | at least 60 dB | 65.3 dB | ss_hot, fast | schematic | met |
 | first integrator settling, fast | at most 45 ns | 24.5 ns | ss_hot | schematic | met |
-| first integrator settling, fast | at most 45 ns | 34.5 ns | ss_cold | extracted | open: the bench's other blocks are not drawn |
+| first integrator settling, fast | at most 45 ns | 34.5 ns | ss_cold | extracted | open: missed for steps once conversion has run; 34.5 ns is the 0.4 V step after reset |
 | first integrator settling, slow | at most 180 ns | 68.1 ns | ss_cold | schematic | met |
 | first integrator settling, slow | at most 180 ns | 90.8 ns | ff_cold | extracted | open: the bench's other blocks are not drawn |
 | first integrator phase margin, PH2 | at least 60 deg | 74.6 deg | ff_cold, fast | schematic | met |
@@ -138,7 +138,7 @@ error, and LVS matches it against its netlists without their estimated wire load
 | IBIAS | 10 uA pushed in by the bench at both speeds |
 | CLK | 10 MHz (fast) or 2.5 MHz (slow), 50 % duty |
 | SPEED | 1 fast, 0 slow |
-| RST_N | low clears the pointer and the output register, ties the OTA inputs to VCMI and the outputs to VCM |
+| RST_N | low clears the pointer and the output register, ties the OTA inputs to VCMI and the outputs to VCM; hold low at power-up |
 | DOUT[2:0] | level 0 to 4, registered at CLK's rise |
 
 ## Getting started

@@ -30,7 +30,7 @@ the four elements of the feedback DAC. At an oversampling ratio of 32 it convert
 | IBIAS | input | bias current, pushed in |
 | CLK | input | sampling clock |
 | SPEED | input | high for the fast setting, low for the slow one, which scales every bias current by 1/4 |
-| RST_N | input | low clears the pointer and DOUT and holds both integrators at zero |
+| RST_N | input | low clears the pointer and DOUT and holds both integrators at zero; hold low at power-up |
 | DOUT[2:0] | output | output level 0 to 4 |
 
 ## Timing
@@ -45,9 +45,10 @@ PH2 (integration) lasts 45.5 ns, and the DAC's selection is held through it; 2.7
 PH1. At the slow speed the gaps are the same and the phases last 196.9 ns and 195.5 ns. (`signoff sim` of bench
 clkgen at tt and ff_cold, both speeds, on commit 5897e74, schematic.)
 
-The benches release RST_N two clocks after the supply ramp. The integrators' common modes settle within 29 clocks of
-the ramp at every corner (limit 64; ss_cold, fast, in the CI run below), and every conversion figure below discards
-the first 16 output levels after reset.
+Hold RST_N low until the supply, reference, bias current and clock are up, and release it at least two clocks later.
+Without that reset the integrators can latch at the rails, and DOUT then stays at one level until RST_N is
+asserted. The integrators' common modes settle within 29 clocks of the ramp at every corner (limit 64; ss_cold,
+fast, in the CI run below), and every conversion figure below discards the first 16 output levels after reset.
 
 ## Performance
 
@@ -119,8 +120,10 @@ Through the kit's stock OpenROAD flow it routes with no violation, with a worst 
 hold slack of 47.2 ns over the kit's slow and fast corners with a 5 % derate.
 
 The drawn first integrator (layout/integrator1.tcl) has no DRC error and matches its netlists in LVS. On its
-extraction, with the bench's other blocks on their schematics, it settles in 34.5 ns at fast speed (ss_cold) and
-90.8 ns at slow speed (ff_cold), against 45 ns and 180 ns (same CI run, signoff/integrator1.toml).
+extraction, with the bench's other blocks on their schematics, a 0.4 V step in the first clock after reset settles
+in 34.5 ns at fast speed (ss_cold) and 90.8 ns at slow speed (ff_cold), against 45 ns and 180 ns (same CI run,
+signoff/integrator1.toml). At fast speed the drawn integrator misses 45 ns, at every corner, for the steps that it
+makes once conversion has run, because its output common mode recovers slowly and x1 follows it.
 
 ### What is not yet shown
 

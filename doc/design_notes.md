@@ -386,8 +386,8 @@ plates each took away part of the tail, which points at the cascode boosters: ev
 and output nodes slows their local loops. With the faster booster of the crossing fix (below: twice the load current
 and width) the extracted integrator settles in 32.1 ns at tt, 30.3 ns at ss_hot, 34.5 ns at ss_cold and 23.9 ns at
 ff_cold at fast speed, and in 73.9 ns to 90.9 ns at slow speed (`signoff run signoff/integrator1.toml` in the
-`bash .ci/run` of commit 7e82eb3, bench int1_step, every other block on its schematic). Those rows still fail there only because the bias, the second
-integrator and the quantizer in the same bench are not drawn.
+`bash .ci/run` of commit 7e82eb3, bench int1_step, every other block on its schematic). The fast row also fails on
+the extraction for the steps made once conversion has run.
 
 ## Solver stops at the comparators' reset
 
@@ -826,3 +826,21 @@ added), with the machine otherwise idle, ended exit 0 in 3917 s (65 minutes), bo
 every figure of values.csv equal to the run of 5897e74 and the same iteration counts; the modulator's spec check
 took 3280 s and its planted slips 605 s, and a clock cost 3.3 to 4.5 CPU-s against 2.9 to 4.0 CPU-s in the earlier
 run. The cost of a CPU-second varies this much between runs on this machine with the same work.
+
+## Drawn first integrator slow after conversion, and no start without a reset
+
+The figures in this section come from runs on the circuit of commit e430acf whose decks are not kept in the project;
+they were not run again here.
+
+On the drawn first integrator's extraction (its bench's other blocks on their schematics), steps made after forty
+clocks of conversion, timed on one PH2 stretched to five half periods, settle to 0.1 % in 78 to 142 ns at tt, 50 to
+81 ns at ss_hot, 38 to 53 ns at ss_cold and 82 to 154 ns at ff_cold, fast, against 45 ns; the schematic settles the
+same steps in 21 to 25 ns at ss_hot, and the slow speed holds. Cause: each step lifts OTA1's output common mode 57 to
+97 mV above VCM, and x1 follows it back over about 200 ns. int1_step does not see it: its one 0.4 V step comes in the
+first clock after reset, with the common mode starting at 0.65 V. Fix: none yet; int1_settle_fast stays on
+the pending list.
+
+With RST_N rising with the supply (whole modulator, schematic, ss_cold fast, +0.2 V DC), x1 latched at +1.02 V with
+the second integrator's outputs at opposite rails, and DOUT stayed at 4 from clock 5 on; a reset two clocks after
+the ramp, a 2 us ramp or a reset in mid-run each convert. Fix: the datasheet and README ask for RST_N held low at
+power-up and released two clocks after the supply, reference, bias current and clock are up.
