@@ -844,3 +844,21 @@ With RST_N rising with the supply (whole modulator, schematic, ss_cold fast, +0.
 the second integrator's outputs at opposite rails, and DOUT stayed at 4 from clock 5 on; a reset two clocks after
 the ramp, a 2 us ramp or a reset in mid-run each convert. Fix: the datasheet and README ask for RST_N held low at
 power-up and released two clocks after the supply, reference, bias current and clock are up.
+
+## CI run of commit 8ad31e5
+
+`bash .ci/run` on a clean clone of commit 8ad31e5 (documents only changed since e430acf), with an empty home folder
+beside the locked limits, ended exit 0 in 8213 s (137 minutes) on 8 cores, both configurations SIGNOFF OPEN, with
+every figure of its reports equal to the README's results table (the run of 5897e74) and 4 of 4 planted slips
+caught. The modulator's spec check took 6816 s and its planted slips 1308 s; the drawn integrator's checks finished
+after 26 minutes. modulator_dc at tt fast took 259,733 Newton iterations and 1,268 CPU-s (ngspice counters): the same
+1,779 iterations a clock as in the CI run of e430acf, at 8.7 CPU-s a clock against 4.3. This machine's CPU-second
+buys half the iterations of the earlier ones.
+
+The modulator's point runs took 775 minutes added up (first to last file of each point's folder; modulator_sine 310,
+modulator_dc 162, model 151, startup 73, comparator 31, dwa_edges 24, int1_step 19), so on 7 cores its spec check
+cannot end before 111 minutes and on 8 before 97. Its planted slips then run on two cores each, with bridge_delay's
+eight dwa_edges runs the longest, and took 22 minutes here, so no order of the runs brings `bash .ci/run` well under
+120 minutes on this machine; only a cheaper clock does. A second run with the modulator on all 8 cores beside the
+integrator's checks was stopped after 22 minutes: its startup runs took 683 to 802 s of ngspice analysis time against
+499 to 603 s in the run above, more than the ninth simulation's share explains.
