@@ -259,7 +259,7 @@ does about it, and the bench or test in this repository that covers it. Rows mar
      - None in this loop: the stretch rows stay printed as missed (68.9 to 71.9 dB and 70.1 to 72.7 dB over the
        corners and samples); reaching them needs a higher-order loop or more quantizer levels.
      - model (rows peak_sndr and dynamic_range); `python3 -m homad.model`
-   * - On the drawn integrator's extraction, fast steps made once conversion has run settle in 38 to 154 ns: the
+   * - On the drawn integrator's extraction, fast steps made once conversion has run miss 45 ns at every corner: the
        output common mode recovers slowly. int1_step's step after reset misses it.
      - serious
      - None yet; the row stays open.
