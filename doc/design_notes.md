@@ -829,8 +829,8 @@ run. The cost of a CPU-second varies this much between runs on this machine with
 
 ## Drawn first integrator slow after conversion, and no start without a reset
 
-The figures in this section come from runs on the circuit of commit e430acf whose decks are not kept in the project;
-they were not run again here.
+The figures in this section come from runs reported on the circuit, which has not changed since commit e430acf; their
+decks are not kept in the project, and they were not run again here.
 
 On the drawn first integrator's extraction (its bench's other blocks on their schematics), steps made after forty
 clocks of conversion, timed on one PH2 stretched to five half periods, settle to 0.1 % in 78 to 142 ns at tt, 50 to
@@ -843,7 +843,7 @@ the pending list.
 With RST_N rising with the supply (whole modulator, schematic, ss_cold fast, +0.2 V DC), x1 latched at +1.02 V with
 the second integrator's outputs at opposite rails, and DOUT stayed at 4 from clock 5 on; a reset two clocks after
 the ramp, a 2 us ramp or a reset in mid-run each convert. Fix: the datasheet and README ask for RST_N held low at
-power-up and released two clocks after the supply, reference, bias current and clock are up.
+power-up and released at least two clocks after the supply, reference, bias current and clock are up.
 
 ## CI run of commit 8ad31e5
 
