@@ -70,15 +70,15 @@ unit: python
 	$(PYTHON) -m pytest -q tests
 
 # every bench at every corner, and the drawn first integrator's checks beside them
-# The two runs share the cores, one simulation a core: the integrator's checks take one and the modulator's
-# whole-circuit runs the rest.
+# The integrator's checks run on one core beside the modulator's, which take every core. They end in under half an
+# hour, and the modulator's runs would leave that core idle for the rest of the run.
 signoff: all python
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
 	signoff run signoff/integrator1.toml -j 1 > build/integrator1.signoff.log 2>&1 & \
 	drawn=$$!; \
-	signoff run signoff/homad.toml -j $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )); \
+	signoff run signoff/homad.toml -j $(CORES); \
 	homad=$$?; \
 	wait $$drawn; \
 	integrator1=$$?; \

@@ -19,7 +19,8 @@ rrst rst_src RST_N 1k
 
 * thermometer codes, one a clock, decided 2 ns after PH1 falls
 * Where a decision changes several comparators, their outputs switch 2 to 9 ps apart in an order that turns from
-* clock to clock, as four comparators resolving together do. The step cap puts two such edges inside one time step.
+* clock to clock, as four comparators resolving together do. The sources' breakpoints set the time points through
+* each decision, so the 1 ns step cap bounds only the quiet parts of a clock.
 vtherm0 therm0_src 0 pwl(0 0 {0*tclk+tdec+0p} 0 {0*tclk+tdec+5p} {vdd} {2*tclk+tdec+5p} {vdd} {2*tclk+tdec+10p}
 + 0 {3*tclk+tdec+9p} 0 {3*tclk+tdec+14p} {vdd} {7*tclk+tdec+9p} {vdd} {7*tclk+tdec+14p} 0 {8*tclk+tdec+0p} 0
 + {8*tclk+tdec+5p} {vdd} {9*tclk+tdec+2p} {vdd} {9*tclk+tdec+7p} 0 {10*tclk+tdec+5p} 0 {10*tclk+tdec+10p} {vdd}
@@ -62,7 +63,7 @@ xcdout1 DOUT1 0 cap_cmim w=1.8e-6 l=1.8e-6 m=1
 xcdout2 DOUT2 0 cap_cmim w=1.8e-6 l=1.8e-6 m=1
 
 .save v(VDD) v(SEL0) v(SEL1) v(SEL2) v(SEL3) v(DOUT0) v(DOUT1) v(DOUT2)
-.tran 10p {20.5*tclk} 0 20p
+.tran 10p {20.5*tclk} 0 1n
 
 .control
 run

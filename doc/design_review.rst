@@ -179,7 +179,8 @@ does about it, and the bench or test in this repository that covers it. Rows mar
      - make sndr (sndr_tt); python3 -m homad.model for the ideal loop
    * - Both sign-off configurations start at once with all eight cores each.
      - minor
-     - make test gives the drawn integrator's configuration one core and the modulator's the rest.
+     - make test gives the drawn integrator's configuration one core beside the modulator's, which takes every
+       core, so one simulation more than the cores runs only until the integrator's checks end.
      - CI time in the design notes
    * - OTA1's common mode after reset depends on a bias width trimmed into a window of about 2 %, and int1_step
        measures one refresh after reset.

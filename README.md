@@ -163,8 +163,8 @@ settling row and the planted layout slip) and every bench at every corner (`sign
     make test
 
 Both commands install the pinned Python packages of `requirements.txt` first. `make test` gives the drawn
-integrator's checks one core and the modulator's benches the others, so no more simulations run at once than the
-machine has cores. `.ci/run` installs the system packages and runs `make test` from an empty home folder.
+integrator's checks one core beside the modulator's benches, which take every core, so one simulation more than the
+machine has cores runs only until the integrator's checks end. `.ci/run` installs the system packages and runs `make test` from an empty home folder.
 
 Three longer runs are made by hand and never in CI, and their results are recorded in the documents:
 

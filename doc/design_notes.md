@@ -862,3 +862,31 @@ eight dwa_edges runs the longest, and took 22 minutes here, so no order of the r
 120 minutes on this machine; only a cheaper clock does. A second run with the modulator on all 8 cores beside the
 integrator's checks was stopped after 22 minutes: its startup runs took 683 to 802 s of ngspice analysis time against
 499 to 603 s in the run above, more than the ninth simulation's share explains.
+
+## CI time on the slower machine
+
+The CI run of commit 8ad31e5 took 137 minutes, over the 120 that a landing allows, so three changes were tried
+here. Each is timed on this machine (8 cores, where a clock of modulator_dc at tt fast costs 8.7 CPU-s).
+
+A looser charge tolerance of the whole-circuit runs failed. With `chgtol=1e-13` in the fixture, three of the eight
+modulator_sine runs stopped with "timestep too small" within their first six clocks: tt slow at 0.804 us (the reset
+release), ss_cold fast at 1.407 us and ff_cold slow at 2.401 us. With `chgtol=3e-14` four slow-speed runs stopped:
+startup at ss_cold (9.8 us), modulator_dc at ss_cold (33.2 us), and modulator_sine at ss_hot (45.6 us) and ss_cold
+(66.4 us). Both trials ran the 24 startup, modulator_dc and modulator_sine points through `signoff sim` with 24 runs
+sharing the 8 cores, so the runs that did not stop ran into their benches' time-outs and gave no figures. The fixture
+keeps the default charge tolerance.
+
+dwa_edges had capped its time step at 20 ps, so a slow-speed run took 413,152 accepted time points and a fast one
+105,654, nearly all in the quiet parts of the clocks. Under a 1 ns cap the same deck takes 12,300 and 6,185 (tt). The
+breakpoints of the comparator sources set the time points through each decision. Compared over the 46 ps from the
+first comparator edge of each of the 20 decisions, the two caps gave the same time points in 39 of the 40 decisions
+at tt (both speeds, with and without the planted bridge delay). The exception is clock 19 at slow speed, where the
+20 ps run took a run of steps under 1 fs at 5 ps and the 1 ns run did not. `signoff sim` of dwa_edges with the 1 ns
+cap read 0 errors at every corner and speed, and 14 at every point on a copy with the bridge_delay slip, as the
+20 ps cap did. The bench now uses the 1 ns cap. This also shortens the planted slips, because signoff gives each
+slip's run its share of the cores (one core here, with five slips listed), and bridge_delay's eight dwa_edges runs
+were the longest of them.
+
+`make signoff` now runs the modulator's configuration on all 8 cores, with the drawn integrator's checks beside it
+on one. The integrator's checks end in under half an hour, and before this change the eighth core stayed idle for
+the rest of the run.
