@@ -63,9 +63,9 @@ parameter taken from block benches of the schematics at the same corner, speed a
 integrator's rows are on its extraction, with every other block of their bench on its schematic. Every
 whole-circuit run reached its end. The transistor SNDR comes from `make sndr`, outside CI. A second run on a clean
 clone of commit 302d978, which adds the datasheet and documents, gave the same figures in 65 minutes (3917 s) with
-the machine otherwise idle. A run on a clean clone of commit 8ad31e5, which changes documents only, gave the same
-figures in 137 minutes (8213 s) on a machine where a clock of modulator_dc at tt fast cost twice the CPU-seconds for the same
-Newton iterations. doc/datasheet.md gives the figures at every corner and speed.
+the machine otherwise idle. A run on a clean clone of commit 98fc493, which shortens the dwa_edges bench and runs the
+modulator's sign-off on every core, gave the same figures in 109 minutes (6559 s) on a machine where a clock of
+modulator_dc at tt fast cost twice the CPU-seconds for the same Newton iterations. doc/datasheet.md gives the figures at every corner and speed.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|

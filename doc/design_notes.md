@@ -865,8 +865,7 @@ integrator's checks was stopped after 22 minutes: its startup runs took 683 to 8
 
 ## CI time on the slower machine
 
-The CI run of commit 8ad31e5 took 137 minutes, over the 120 that a landing allows, so three changes were tried
-here. Each is timed on this machine (8 cores, where a clock of modulator_dc at tt fast costs 8.7 CPU-s).
+The CI run of commit 8ad31e5 took 137 minutes on this machine, so three changes were tried here. Each is timed on this machine (8 cores, where a clock of modulator_dc at tt fast costs 8.7 CPU-s).
 
 A looser charge tolerance of the whole-circuit runs failed. With `chgtol=1e-13` in the fixture, three of the eight
 modulator_sine runs stopped with "timestep too small" within their first six clocks: tt slow at 0.804 us (the reset
@@ -890,3 +889,16 @@ were the longest of them.
 `make signoff` now runs the modulator's configuration on all 8 cores, with the drawn integrator's checks beside it
 on one. The integrator's checks end in under half an hour, and before this change the eighth core stayed idle for
 the rest of the run.
+
+## CI run of commit 98fc493
+
+`bash .ci/run` on a clean clone of commit 98fc493 (dwa_edges under a 1 ns cap, the modulator's sign-off on all 8
+cores), with an empty home folder beside the locked limits, ended exit 0 in 6559 s (109 minutes) on the same
+machine as the run of 8ad31e5. The modulator's spec check took 6040 s and its planted slips 450 s, against 6816 s and
+1308 s. Both configurations ended SIGNOFF OPEN with every figure of their tables equal to the README's, 4 of 4 planted
+slips of the modulator and the layout slip of the drawn integrator caught (bridge_delay with 14 errors at every
+point), and 157 unit tests passed. No run reported "timestep too small" or a d_cosim time reversal. modulator_dc at
+tt fast took the same 259,733 Newton iterations and 1,428 s of ngspice analysis time with nine simulations sharing
+the eight cores while the integrator's checks ran. The whole run needed 807 CPU-minutes, so on this machine it
+cannot end much before 100 minutes whatever the order of its runs. Only a cheaper clock of the whole circuit would
+bring it well under that.
