@@ -65,7 +65,8 @@ whole-circuit run reached its end. The transistor SNDR comes from `make sndr`, o
 clone of commit 302d978, which adds the datasheet and documents, gave the same figures in 65 minutes (3917 s) with
 the machine otherwise idle. A run on a clean clone of commit 98fc493, which shortens the dwa_edges bench and runs the
 modulator's sign-off on every core, gave the same figures in 109 minutes (6559 s) on a machine where a clock of
-modulator_dc at tt fast cost twice the CPU-seconds for the same Newton iterations. doc/datasheet.md gives the figures at every corner and speed.
+modulator_dc at tt fast cost twice the CPU-seconds for the same Newton iterations. doc/datasheet.md gives the
+figures at every corner and speed.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -164,7 +165,8 @@ settling row and the planted layout slip) and every bench at every corner (`sign
 
 Both commands install the pinned Python packages of `requirements.txt` first. `make test` gives the drawn
 integrator's checks one core beside the modulator's benches, which take every core, so one simulation more than the
-machine has cores runs only until the integrator's checks end. `.ci/run` installs the system packages and runs `make test` from an empty home folder.
+machine has cores runs only until the integrator's checks end. `.ci/run` installs the system packages and runs
+`make test` from an empty home folder.
 
 Three longer runs are made by hand and never in CI, and their results are recorded in the documents:
 

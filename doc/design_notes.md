@@ -865,14 +865,16 @@ integrator's checks was stopped after 22 minutes: its startup runs took 683 to 8
 
 ## CI time on the slower machine
 
-The CI run of commit 8ad31e5 took 137 minutes on this machine, so three changes were tried here. Each is timed on this machine (8 cores, where a clock of modulator_dc at tt fast costs 8.7 CPU-s).
+The CI run of commit 8ad31e5 took 137 minutes on this machine, so three changes were tried here. Each is timed on
+this machine (8 cores, where a clock of modulator_dc at tt fast costs 8.7 CPU-s).
 
 A looser charge tolerance of the whole-circuit runs failed. With `chgtol=1e-13` in the fixture, three of the eight
 modulator_sine runs stopped with "timestep too small" within their first six clocks: tt slow at 0.804 us (the reset
 release), ss_cold fast at 1.407 us and ff_cold slow at 2.401 us. With `chgtol=3e-14` four slow-speed runs stopped:
 startup at ss_cold (9.8 us), modulator_dc at ss_cold (33.2 us), and modulator_sine at ss_hot (45.6 us) and ss_cold
 (66.4 us). Both trials ran the 24 startup, modulator_dc and modulator_sine points through `signoff sim` with 24 runs
-sharing the 8 cores, so the runs that did not stop ran into their benches' time-outs and gave no figures. The fixture
+sharing the 8 cores. The first was stopped by hand once its three runs had stopped. In the second the other runs
+ran into their benches' time-outs or were stopped by hand, so neither trial gave figures to compare. The fixture
 keeps the default charge tolerance.
 
 dwa_edges had capped its time step at 20 ps, so a slow-speed run took 413,152 accepted time points and a fast one
